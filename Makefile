@@ -1,0 +1,36 @@
+# ----------------------------------------------------------------------
+# Makefile   build, test and sign-off targets for feschop
+# ----------------------------------------------------------------------
+SIGNOFF ?= signoff
+PYTHON  ?= python3
+CORNER  ?= tt
+CONFIGS := $(filter-out %.limits.toml signoff/wip_%,$(wildcard signoff/*.toml))
+
+.PHONY: all rtl test signoff wake sim clean
+
+all: rtl
+
+# ---- sequencer image for d_cosim ----
+rtl: build/rtl/fes_ctrl
+
+build/rtl/fes_ctrl: rtl/fes_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# ---- project tests ----
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+# ---- sign-off, every configuration ----
+signoff: rtl
+	@for config in $(CONFIGS); do echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done
+
+# ---- main job at one corner: wake-up and the gain read after it ----
+wake: rtl
+	$(SIGNOFF) sim signoff/feschop.toml wake --corner $(CORNER)
+
+sim: rtl
+	$(SIGNOFF) sim signoff/feschop.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

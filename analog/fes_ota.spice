@@ -1,0 +1,160 @@
+* ----------------------------------------------------------------
+* fes_ota.spice   two-stage chopped Miller OTA with CMFB
+* ----------------------------------------------------------------
+
+.subckt fes_ota VDD VSS INP INN OUTP OUTN SENP SENN VBP VBN P1 P1B P2 P2B PD
+
+* ----------------------------------------------------------------
+* First stage
+* ----------------------------------------------------------------
+
+* tail, 8 x I0
+XMT1  TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XMT2  TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XMT3  TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XMT4  TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XMT5  TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XMT6  TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XMT7  TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XMT8  TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+
+* input pair
+* W/L of 300 keeps the pair below an inversion coefficient of 0.1 at
+* ss_cold, where it is highest. The bulk sits at VDD so that body effect
+* lifts TAIL and leaves the pair about 0.25 V of drain headroom above the
+* second-stage gate level, which its output resistance needs.
+XM1   D1P INP TAIL VDD sg13_lv_pmos w=300u l=1u ng=30
+XM2   D1N INN TAIL VDD sg13_lv_pmos w=300u l=1u ng=30
+
+* loads, driven whole by the CMFB
+* The long lower device sets the current and its match. The wide upper
+* device shares its gate and cascodes it, lifting the output resistance
+* with no bias of its own.
+XMLP  SLP LOADB VSS VSS sg13_lv_nmos w=4.8u l=4.8u ng=8
+XMCP  D1P LOADA SLP VSS sg13_lv_nmos w=16u l=2u ng=8
+XMLN  SLN LOADB VSS VSS sg13_lv_nmos w=4.8u l=4.8u ng=8
+XMCN  D1N LOADA SLN VSS sg13_lv_nmos w=16u l=2u ng=8
+
+* ----------------------------------------------------------------
+* CHmid, straight in P1 and crossed in P2
+* ----------------------------------------------------------------
+
+XSAN  D1P P1  G2P VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSAP  D1P P1B G2P VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XSBN  D1N P1  G2N VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSBP  D1N P1B G2N VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XSCN  D1P P2  G2N VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSCP  D1P P2B G2N VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XSDN  D1N P2  G2P VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSDP  D1N P2B G2P VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* ----------------------------------------------------------------
+* Second stage
+* ----------------------------------------------------------------
+
+* common source, sized so its gate level tracks the load's
+XM3P  OUTP G2P VSS VSS sg13_lv_nmos w=3u l=4u ng=2
+XM3N  OUTN G2N VSS VSS sg13_lv_nmos w=3u l=4u ng=2
+
+* sources, 4 x I0 a side
+XMSP1 OUTP VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XMSP2 OUTP VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XMSP3 OUTP VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XMSP4 OUTP VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XMSN1 OUTN VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XMSN2 OUTN VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XMSN3 OUTN VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XMSN4 OUTN VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+
+* Miller compensation with nulling resistor
+XRZP  G2P ZP VSS rppd w=0.5u l=192u
+XRZN  G2N ZN VSS rppd w=0.5u l=192u
+XCCP  ZP OUTP cap_cmim w=40u l=40u
+XCCN  ZN OUTN cap_cmim w=40u l=40u
+* bottom-plate wire load of each Miller capacitor, estimate
+CBCP  OUTP VSS 60f
+CBCN  OUTN VSS 60f
+
+* ----------------------------------------------------------------
+* CMFB
+* ----------------------------------------------------------------
+
+* sense, 2 Mohm a side
+XRSP1  SENP  SP1   VSS rppd w=0.5u l=384u
+XRSP2  SP1   SP2   VSS rppd w=0.5u l=384u
+XRSP3  SP2   SP3   VSS rppd w=0.5u l=384u
+XRSP4  SP3   SP4   VSS rppd w=0.5u l=384u
+XRSP5  SP4   SP5   VSS rppd w=0.5u l=384u
+XRSP6  SP5   SP6   VSS rppd w=0.5u l=384u
+XRSP7  SP6   SP7   VSS rppd w=0.5u l=384u
+XRSP8  SP7   SP8   VSS rppd w=0.5u l=384u
+XRSP9  SP8   SP9   VSS rppd w=0.5u l=384u
+XRSP10 SP9   CMS   VSS rppd w=0.5u l=384u
+XRSN1  SENN  SN1   VSS rppd w=0.5u l=384u
+XRSN2  SN1   SN2   VSS rppd w=0.5u l=384u
+XRSN3  SN2   SN3   VSS rppd w=0.5u l=384u
+XRSN4  SN3   SN4   VSS rppd w=0.5u l=384u
+XRSN5  SN4   SN5   VSS rppd w=0.5u l=384u
+XRSN6  SN5   SN6   VSS rppd w=0.5u l=384u
+XRSN7  SN6   SN7   VSS rppd w=0.5u l=384u
+XRSN8  SN7   SN8   VSS rppd w=0.5u l=384u
+XRSN9  SN8   SN9   VSS rppd w=0.5u l=384u
+XRSN10 SN9   CMS   VSS rppd w=0.5u l=384u
+
+* Feedforward across the sense resistors keeps their distributed
+* capacitance from adding a pole near the CM crossover.
+XCSP  SENP CMS cap_cmim w=11.5u l=11.5u
+XCSN  SENN CMS cap_cmim w=11.5u l=11.5u
+
+* VCMO, half of VDD, switched off in power-down
+XMVS  VTOP PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XRVU1 VTOP  VU1 VSS rppd w=0.5u l=384u
+XRVU2 VU1   VU2 VSS rppd w=0.5u l=384u
+XRVU3 VU2   VU3 VSS rppd w=0.5u l=384u
+XRVU4 VU3   VU4 VSS rppd w=0.5u l=384u
+XRVU5 VU4   VCMO VSS rppd w=0.5u l=384u
+XRVD1 VCMO  VD1 VSS rppd w=0.5u l=384u
+XRVD2 VD1   VD2 VSS rppd w=0.5u l=384u
+XRVD3 VD2   VD3 VSS rppd w=0.5u l=384u
+XRVD4 VD3   VD4 VSS rppd w=0.5u l=384u
+XRVD5 VD4   VSS VSS rppd w=0.5u l=384u
+
+* error pair
+* The VCMO side feeds the replica through a PMOS mirror. Its drains sit
+* high, so no device of the pair can conduct backwards when the outputs
+* start at a rail. Source degeneration sets the CM loop gain and gives
+* the replica a range of I0 to 2 I0, wide enough for every corner and
+* mismatch sample.
+XMET  ETAIL VBN  VSS   VSS sg13_lv_nmos w=1u l=2u ng=1
+XRDS  ETAIL ESS  VSS rppd w=0.5u l=288u
+XRDR  ETAIL ESR  VSS rppd w=0.5u l=288u
+XME1  EDUM  CMS  ESS   VSS sg13_lv_nmos w=2u l=1u ng=1
+XME2  EDUM  CMS  ESS   VSS sg13_lv_nmos w=2u l=1u ng=1
+XME3  EDUM  CMS  ESS   VSS sg13_lv_nmos w=2u l=1u ng=1
+XME4  EDUM  CMS  ESS   VSS sg13_lv_nmos w=2u l=1u ng=1
+XME5  EMIR  VCMO ESR   VSS sg13_lv_nmos w=2u l=1u ng=1
+XME6  EMIR  VCMO ESR   VSS sg13_lv_nmos w=2u l=1u ng=1
+XME7  EMIR  VCMO ESR   VSS sg13_lv_nmos w=2u l=1u ng=1
+XME8  EMIR  VCMO ESR   VSS sg13_lv_nmos w=2u l=1u ng=1
+XMMD  EMIR  EMIR VDD   VDD sg13_lv_pmos w=2u l=2u ng=1
+* matching drain level for the sense side
+XMMS  EDUM  EDUM VDD   VDD sg13_lv_pmos w=2u l=2u ng=1
+XMMO  LOADA EMIR VDD   VDD sg13_lv_pmos w=2u l=2u ng=1
+
+* load replica, 3/8 of a load, fed by I0 plus the VCMO side
+XMRF  LOADA VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XRRC  LOADA LOADB VSS rppd w=0.5u l=115u
+XMRC  LOADB LOADA SLR VSS sg13_lv_nmos w=6u l=2u ng=3
+XMRL  SLR   LOADB VSS VSS sg13_lv_nmos w=1.8u l=4.8u ng=3
+
+* ----------------------------------------------------------------
+* Power-down parking
+* ----------------------------------------------------------------
+
+XMPA  LOADA PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMPGP G2P   PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMPGN G2N   PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMPOP OUTP  PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMPON OUTN  PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+.ends fes_ota

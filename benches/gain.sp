@@ -1,0 +1,37 @@
+feschop closed-loop gain bench
+* ----------------------------------------------------------------------
+* gain.sp   closed-loop gain at +5 mV and -5 mV bridge input
+* ----------------------------------------------------------------------
+* The bridge excitation is reversed while the amplifier runs, so one
+* transient reads both signs and the gain carries no offset.
+
+.param vin_oc = 5m
+.param t_rel  = {2*tclk + 1n}
+.param t_flip = {12*tclk}
+.param t_stop = {22*tclk}
+.include benches/feschop_bench.inc
+
+vbtop btop 0 pwl(0 {vdd} {t_flip} {vdd} {t_flip+1u} 0)
+vbbot bbot 0 pwl(0 0 {t_flip} 0 {t_flip+1u} {vdd})
+vpd   pd_src 0 pwl(0 0 1u 0 1.001u {vdd} {t_rel-0.5n} {vdd} {t_rel+0.5n} 0)
+vtstb tstb_src 0 0
+vtsel tsel_src 0 0
+
+.csparam t_rel     = {t_rel}
+.csparam t_flip    = {t_flip}
+.csparam t_period  = {tclk}
+.csparam vdd_bench = {vdd}
+.tran 10n {t_stop} 0 50n
+
+.control
+save v(outp) v(outn)
+run
+let outd = v(outp) - v(outn)
+wrdata wave.dat outd v(outp) v(outn)
+let r_upper = @rbrup[resistance]
+let r_lower = @rbrlo[resistance]
+let r_ref_upper = @rrefup[resistance]
+let r_ref_lower = @rreflo[resistance]
+print t_rel t_flip t_period vdd_bench r_upper r_lower r_ref_upper r_ref_lower > params.txt
+.endc
+.end

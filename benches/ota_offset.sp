@@ -1,0 +1,84 @@
+fes_ota input offset bench
+* ----------------------------------------------------------------
+* ota_offset.sp   OTA input offset in closed loop
+* ----------------------------------------------------------------
+
+* ----------------------------------------------------------------
+* Supplies and bench stand-ins
+* ----------------------------------------------------------------
+
+vdd    vdd    0 {vdd}
+vddb   vddb   0 {vdd}
+vpd    pd     0 0
+* VCMI stand-in, PTAT from 0.3 V at 27 C within 0.25 V to 0.35 V
+bvcmi  vcmi   0 v = max(0.25, min(0.35, 0.3*(temper+273.15)/300.15))
+vbrg   brg    0 {vdd/2}
+
+* bias block stand-in, PTAT I0 into unit diodes
+bibp   vbp 0    i = 1u*(temper+273.15)/300.15
+xdbp   vbp vbp vddb vddb sg13_lv_pmos w=2u l=2u ng=1
+bibn   vddb vbn i = 1u*(temper+273.15)/300.15
+xdbn   vbn vbn 0 0 sg13_lv_nmos w=1u l=2u ng=1
+
+* choppers held in P1
+vp1    p1  0 {vdd}
+vp1b   p1b 0 0
+vp2    p2  0 0
+vp2b   p2b 0 {vdd}
+
+* ----------------------------------------------------------------
+* Amplifier and feedback network
+* ----------------------------------------------------------------
+
+* vtest gives the open-loop gain at the operating point
+xota   vdd 0 inpg inn outp outn outp outn vbp vbn p1 p1b p2 p2b pd fes_ota
+vtest  inpg inp dc 0 ac 1
+
+* Cin, one 10 pF cap_cmim a side, bottom plate on the bridge side
+xcinp  inp brg cap_cmim w=81.65u l=81.65u
+xcinn  inn brg cap_cmim w=81.65u l=81.65u
+
+* Cfb, one unit a side, bottom plate on the output side
+xcfbp  inp outn cap_cmim w=8.2u l=8.2u
+xcfbn  inn outp cap_cmim w=8.2u l=8.2u
+* Cfb bottom-plate wire load, estimate
+cbfp   outp 0 10f
+cbfn   outn 0 10f
+
+* DC paths, noiseless. The pair inputs rest at VCMI, and 10 Gohm across
+* each Cfb closes the differential loop at DC with the same 1/101 as the
+* capacitors, so the outputs do not run into a rail on systematic offset.
+rbinp  inp vcmi 100meg noisy=0
+rbinn  inn vcmi 100meg noisy=0
+rfbp   inp outn 10g    noisy=0
+rfbn   inn outp 10g    noisy=0
+
+* ----------------------------------------------------------------
+* Output loads
+* ----------------------------------------------------------------
+
+cldp   outp 0 2p
+cldn   outn 0 2p
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+
+* The input offset is the differential gate voltage for zero output:
+* vos = vod/A0 - vid, with A0 from a 0.1 Hz point at the same bias.
+op
+let vid_dc = v(inpg) - v(inn)
+let vod_dc = v(outp) - v(outn)
+let vcm_out = (v(outp) + v(outn))/2
+print vid_dc vod_dc vcm_out
+
+ac lin 1 0.1 0.1
+let a0 = real((v(outp) - v(outn))/(v(inpg) - v(inn)))
+let vos_ota_mv = 1e3*(op1.vod_dc/a0 - op1.vid_dc)
+let a0_db = db(a0)
+echo "a0_db = $&a0_db"
+echo "vos_ota_mv = $&vos_ota_mv"
+.endc
+
+.end

@@ -1,0 +1,73 @@
+feschop loop stability bench
+* ----------------------------------------------------------------------
+* stab.sp   phase margin of the differential and common-mode loops
+* ----------------------------------------------------------------------
+* The blocks are joined as in fes_afe with two probes: the differential
+* one between the OTA outputs and the Cfb network, the common-mode one
+* between the output pins and the CMFB sense (SENP, SENN). Choppers are
+* held in P1 and TSEL is high, so OUTP carries the tester's load. The
+* summing nodes float in the IP; 10 Gohm bench resistors to VCMI give them
+* the level that the reset leaves (corner near 1.6 Hz).
+
+vddip  vdd 0 {vdd}
+vbtop  btop 0 {vdd}
+rbrup  btop inp 5k
+rbrlo  inp 0 5k
+rrefup btop inn 5k
+rreflo inn 0 5k
+
+vclk   clk  0 0
+vpd    pd   0 0
+vtsel  tsel 0 {vdd}
+vrst   rst  0 0
+vshrt  shrt 0 0
+vchen  chen 0 0
+
+xbias vdd 0 pd vbp vbn vcmi itst                               fes_bias
+xclk  vdd 0 clk chen pd p1 p1b p2 p2b                          fes_clkgen
+xinet vdd 0 inp inn sp sn outp_fb outn_fb vcmi p1 p1b p2 p2b rst shrt fes_inet
+xota  vdd 0 sp sn outp outn senp senn vbp vbn p1 p1b p2 p2b pd fes_ota
+xtmux vdd 0 outp itst tsel atest                               fes_tmux
+rdcp  sp vcmi 10g
+rdcn  sn vcmi 10g
+
+* ---- probes ----
+vdmp outp_fb outp dc 0 ac 0.5
+vdmn outn_fb outn dc 0 ac 0.5 180
+vcmp senp outp dc 0 ac 0
+vcmn senn outn dc 0 ac 0
+
+* ---- pin loads ----
+cloadp outp  0 2p
+cloadn outn  0 2p
+catest atest 0 10p
+ratest atest 0 1meg
+
+.control
+ac dec 40 100 100meg
+let loop_dm = -(v(outp) - v(outn))/(v(outp_fb) - v(outn_fb))
+let dm_db = db(loop_dm)
+let dm_deg = cph(loop_dm)*180/pi
+meas ac ugf_dm when dm_db=0 fall=1
+meas ac phase_dm find dm_deg at=ugf_dm
+let pm_dm_deg = 180 + phase_dm
+let ugf_dm_khz = ugf_dm/1e3
+let a_loop_dm_db = dm_db[0]
+
+alter vdmp acmag=0
+alter vdmn acmag=0
+alter vcmp acmag=1
+alter vcmn acmag=1
+ac dec 40 100 100meg
+let loop_cm = -(v(outp) + v(outn))/(v(senp) + v(senn))
+let cm_db = db(loop_cm)
+let cm_deg = cph(loop_cm)*180/pi
+meas ac ugf_cm when cm_db=0 fall=1
+meas ac phase_cm find cm_deg at=ugf_cm
+let pm_cm_deg = 180 + phase_cm
+let ugf_cm_khz = ugf_cm/1e3
+let a_loop_cm_db = cm_db[0]
+
+print a_loop_dm_db ugf_dm_khz pm_dm_deg a_loop_cm_db ugf_cm_khz pm_cm_deg
+.endc
+.end

@@ -1,0 +1,134 @@
+// ----------------------------------------------------------------------
+// fes_ctrl.sv   wake reset and production test sequencer
+// ----------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module fes_ctrl #(
+    parameter int HOLD_PERIODS = 4,   // N_T, clock periods in each test state
+    parameter int WAKE_EDGES   = 2    // rising edges after power-down release
+) (
+    input  logic clk,
+    input  logic pd,
+    input  logic tstb,
+    output logic rst,
+    output logic shrt,
+    output logic chen,
+    output logic busy
+);
+
+    typedef enum logic [2:0] {
+        WAKE   = 3'd0,
+        NORMAL = 3'd1,
+        SHORT  = 3'd2,
+        STOP   = 3'd3,
+        STEP   = 3'd4
+    } state_t;
+
+    localparam int COUNT_BITS = $clog2(HOLD_PERIODS + WAKE_EDGES + 1);
+
+    state_t                state;
+    state_t                state_next;
+    logic [COUNT_BITS-1:0] count;
+    logic [COUNT_BITS-1:0] count_next;
+    logic [2:0]            strobe_sync;
+    logic                  strobe_rise;
+    logic                  rst_next;
+    logic                  shrt_next;
+    logic                  chen_next;
+    logic                  busy_next;
+
+    // ------------------------------------------------------------------
+    // Strobe synchroniser and rising-edge detect
+    // ------------------------------------------------------------------
+    always_ff @(posedge clk or posedge pd) begin
+        if (pd) strobe_sync <= 3'b111;
+        else    strobe_sync <= {strobe_sync[1:0], tstb};
+    end
+
+    // A strobe already high at release is not an edge, so it starts nothing.
+    assign strobe_rise = strobe_sync[1] & ~strobe_sync[2];
+
+    // ------------------------------------------------------------------
+    // Next state
+    // ------------------------------------------------------------------
+    always_comb begin
+        state_next = state;
+        count_next = count + 1'b1;
+
+        case (state)
+            WAKE: begin
+                if (count == COUNT_BITS'(WAKE_EDGES - 1)) begin
+                    state_next = NORMAL;
+                    count_next = '0;
+                end
+            end
+            NORMAL: begin
+                count_next = '0;
+                if (strobe_rise) state_next = SHORT;
+            end
+            SHORT: begin
+                if (count == COUNT_BITS'(HOLD_PERIODS - 1)) begin
+                    state_next = STOP;
+                    count_next = '0;
+                end
+            end
+            STOP: begin
+                if (count == COUNT_BITS'(HOLD_PERIODS - 1)) begin
+                    state_next = STEP;
+                    count_next = '0;
+                end
+            end
+            STEP: begin
+                if (count == COUNT_BITS'(HOLD_PERIODS - 1)) begin
+                    state_next = WAKE;
+                    count_next = '0;
+                end
+            end
+            default: begin
+                state_next = WAKE;
+                count_next = '0;
+            end
+        endcase
+    end
+
+    // ------------------------------------------------------------------
+    // Switch controls, registered so that no decode glitch reaches a switch
+    // ------------------------------------------------------------------
+    always_comb begin
+        rst_next  = 1'b0;
+        shrt_next = 1'b0;
+        chen_next = 1'b1;
+        busy_next = 1'b0;
+
+        case (state_next)
+            WAKE:   begin rst_next = 1'b1; shrt_next = 1'b1; busy_next = 1'b1; end
+            NORMAL: ;
+            SHORT:  begin shrt_next = 1'b1; busy_next = 1'b1; end
+            STOP:   begin shrt_next = 1'b1; chen_next = 1'b0; busy_next = 1'b1; end
+            STEP:   begin chen_next = 1'b0; busy_next = 1'b1; end
+            default: begin rst_next = 1'b1; shrt_next = 1'b1; busy_next = 1'b1; end
+        endcase
+    end
+
+    // ------------------------------------------------------------------
+    // Registers, cleared by power-down
+    // ------------------------------------------------------------------
+    always_ff @(posedge clk or posedge pd) begin
+        if (pd) begin
+            state <= WAKE;
+            count <= '0;
+            rst   <= 1'b1;
+            shrt  <= 1'b1;
+            chen  <= 1'b1;
+            busy  <= 1'b1;
+        end else begin
+            state <= state_next;
+            count <= count_next;
+            rst   <= rst_next;
+            shrt  <= shrt_next;
+            chen  <= chen_next;
+            busy  <= busy_next;
+        end
+    end
+
+endmodule
