@@ -26,6 +26,15 @@ XMT8  TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 XM1   D1P INP TAIL VDD sg13_lv_pmos w=300u l=1u ng=30
 XM2   D1N INN TAIL VDD sg13_lv_pmos w=300u l=1u ng=30
 
+* Cgd neutralisation
+* CHmid flips D1P and D1N by twice Vout/A2 at every edge, and the pair's
+* gate-drain capacitance (about 0.2 pF) pumps that charge into the
+* summing nodes in step with the signal, which read 5 % of gain low.
+* Off devices with source and drain together cross-couple the same
+* charge back. 200u covers the overlap and the intrinsic part.
+XMNP  D1N INP D1N VDD sg13_lv_pmos w=200u l=1u ng=20
+XMNN  D1P INN D1P VDD sg13_lv_pmos w=200u l=1u ng=20
+
 * loads, driven whole by the CMFB
 * The long lower device sets the current and its match. The wide upper
 * device shares its gate and cascodes it, lifting the output resistance
@@ -53,8 +62,10 @@ XSDP  D1N P2B G2P VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * ----------------------------------------------------------------
 
 * common source, sized so its gate level tracks the load's
-XM3P  OUTP G2P VSS VSS sg13_lv_nmos w=3u l=4u ng=2
-XM3N  OUTN G2N VSS VSS sg13_lv_nmos w=3u l=4u ng=2
+* L = 8u doubles A2 over 4u at the same gate level, which halves the
+* first-stage swing that CHmid flips.
+XM3P  OUTP G2P VSS VSS sg13_lv_nmos w=6u l=8u ng=2
+XM3N  OUTN G2N VSS VSS sg13_lv_nmos w=6u l=8u ng=2
 
 * sources, 4 x I0 a side
 XMSP1 OUTP VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1

@@ -239,7 +239,8 @@ def worst(*values):
 
 def read_params(path, names):
     """Read 'name = value' lines written by ngspice print; every name must
-    be present exactly once with a finite value."""
+    be present exactly once with a finite value. ngspice prefixes a vector
+    of another plot with that plot's name (const.t_rel), which is dropped."""
     try:
         text = open(path).read()
     except OSError as error:
@@ -248,7 +249,7 @@ def read_params(path, names):
     for number, line in enumerate(text.splitlines(), start=1):
         if not line.strip():
             continue
-        match = re.match(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$", line)
+        match = re.match(r"^\s*(?:[A-Za-z_]\w*\.)?([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)
         if not match:
             raise MeasurementError(f"{path}:{number}: not a 'name = value' line")
         name, field = match.groups()

@@ -13,7 +13,7 @@ feschop closed-loop gain bench
 
 vbtop btop 0 pwl(0 {vdd} {t_flip} {vdd} {t_flip+1u} 0)
 vbbot bbot 0 pwl(0 0 {t_flip} 0 {t_flip+1u} {vdd})
-vpd   pd_src 0 pwl(0 0 1u 0 1.001u {vdd} {t_rel-0.5n} {vdd} {t_rel+0.5n} 0)
+vpd   pd_src 0 pwl(0 {vdd} {t_rel-0.5n} {vdd} {t_rel+0.5n} 0)
 vtstb tstb_src 0 0
 vtsel tsel_src 0 0
 

@@ -10,7 +10,7 @@ feschop residual offset bench
 
 vbtop btop 0 {vdd}
 vbbot bbot 0 0
-vpd   pd_src 0 pwl(0 0 1u 0 1.001u {vdd} {t_rel-0.5n} {vdd} {t_rel+0.5n} 0)
+vpd   pd_src 0 pwl(0 {vdd} {t_rel-0.5n} {vdd} {t_rel+0.5n} 0)
 vtstb tstb_src 0 0
 vtsel tsel_src 0 0
 

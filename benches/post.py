@@ -158,7 +158,8 @@ def testgain(folder):
     print_figure("strobe_to_busy_us", (start - params["t_strobe"]) * 1e6)
     print_figure("normal_gain_db", normal_db)
     print_figure("test_gain_db", test_db)
-    print_figure("atest_gain_db", fesmeas.gain_db(atest_step, atest_stop, step, 0.0))
+    # ATEST carries OUTP alone, which moves by half of the differential step
+    print_figure("atest_gain_db", fesmeas.gain_db(2 * atest_step, 2 * atest_stop, step, 0.0))
     print_figure("ap_an_stop_pct", residual / step * 100)
     print_figure("delta_db", abs(test_db - normal_db))
 

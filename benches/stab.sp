@@ -53,6 +53,7 @@ meas ac phase_dm find dm_deg at=ugf_dm
 let pm_dm_deg = 180 + phase_dm
 let ugf_dm_khz = ugf_dm/1e3
 let a_loop_dm_db = dm_db[0]
+print a_loop_dm_db ugf_dm_khz pm_dm_deg
 
 alter vdmp acmag=0
 alter vdmn acmag=0
@@ -68,6 +69,6 @@ let pm_cm_deg = 180 + phase_cm
 let ugf_cm_khz = ugf_cm/1e3
 let a_loop_cm_db = cm_db[0]
 
-print a_loop_dm_db ugf_dm_khz pm_dm_deg a_loop_cm_db ugf_cm_khz pm_cm_deg
+print a_loop_cm_db ugf_cm_khz pm_cm_deg
 .endc
 .end

@@ -15,7 +15,7 @@ feschop wake-up bench
 
 vbtop btop 0 pwl(0 {vdd} {14*tclk} {vdd} {14*tclk+1u} 0)
 vbbot bbot 0 pwl(0 0 {14*tclk} 0 {14*tclk+1u} {vdd})
-vpd   pd_src 0 pwl(0 0 1u 0 1.001u {vdd} {t_rel_a-0.5n} {vdd} {t_rel_a+0.5n} 0
+vpd   pd_src 0 pwl(0 {vdd} {t_rel_a-0.5n} {vdd} {t_rel_a+0.5n} 0
 +                  {t_off_a} 0 {t_off_a+1n} {vdd} {t_rel_b-0.5n} {vdd} {t_rel_b+0.5n} 0)
 vtstb tstb_src 0 0
 vtsel tsel_src 0 0
@@ -28,11 +28,11 @@ vtsel tsel_src 0 0
 .tran 10n {t_stop} 0 50n
 
 .control
-save v(outp) v(outn) v(busy) v(xdut.xafe.sp) v(xdut.xafe.sn) v(xdut.xafe.vcmi) v(xdut.xafe.rst)
+save v(outp) v(outn) v(busy) v(xdut.xafe.sp) v(xdut.xafe.sn) v(xdut.xafe.vcmi) v(xdut.rst)
 run
 let outd = v(outp) - v(outn)
 let sumcm = (v(xdut.xafe.sp) + v(xdut.xafe.sn))/2 - v(xdut.xafe.vcmi)
-wrdata wave.dat outd sumcm v(xdut.xafe.rst) v(outp) v(outn)
+wrdata wave.dat outd sumcm v(xdut.rst) v(outp) v(outn)
 let r_upper = @rbrup[resistance]
 let r_lower = @rbrlo[resistance]
 let r_ref_upper = @rrefup[resistance]

@@ -18,7 +18,7 @@ feschop duty-cycled window bench
 
 vbtop btop 0 pwl(0 0 {t_off_1+10u} 0 {t_off_1+11u} {vdd})
 vbbot bbot 0 pwl(0 {vdd} {t_off_1+10u} {vdd} {t_off_1+11u} 0)
-vpd   pd_src 0 pwl(0 0 1u 0 1.001u {vdd} {t_rel_1-0.5n} {vdd} {t_rel_1+0.5n} 0
+vpd   pd_src 0 pwl(0 {vdd} {t_rel_1-0.5n} {vdd} {t_rel_1+0.5n} 0
 +                  {t_off_1} 0 {t_off_1+1n} {vdd} {t_rel_2-0.5n} {vdd} {t_rel_2+0.5n} 0
 +                  {t_off_2} 0 {t_off_2+1n} {vdd})
 vtstb tstb_src 0 0

@@ -210,3 +210,9 @@ def test_params_missing_name_fails():
 def test_params_garbled_fails():
     with pytest.raises(MeasurementError):
         fesmeas.read_params(CASES / "params_garbled.txt", ["t_rel"])
+
+
+def test_params_plot_prefix_dropped():
+    params = fesmeas.read_params(CASES / "params_plots.txt", ["t_rel", "r_upper"])
+    assert params["t_rel"] == pytest.approx(20.001e-6, rel=1e-12)
+    assert params["r_upper"] == pytest.approx(4958.3333333, rel=1e-9)
