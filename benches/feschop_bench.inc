@@ -1,16 +1,16 @@
 * ----------------------------------------------------------------------
 * feschop_bench.inc   system load, bridge, clock and supply for decks
 * ----------------------------------------------------------------------
-* A deck that includes this sets vin_oc and drives btop, bbot, pd_src,
-* tstb_src and tsel_src. The bridge arm on INP is unbalanced from {vdd},
-* so its open-circuit output is exactly vin_oc at every supply; swapping
-* btop and bbot reverses its sign and keeps the common mode at vdd/2.
+* A deck that includes this sets vin_oc and duty, and drives btop, bbot,
+* pd_src, tstb_src and tsel_src. The bridge arm on INP is unbalanced from
+* {vdd}, so its open-circuit output is exactly vin_oc at every supply.
+* Swapping btop and bbot reverses its sign and keeps the common mode at
+* vdd/2.
 
 .include analog/fes_afe.spice
 .include analog/feschop.spice
 
 .param tclk = 10u
-.param duty = 0.5
 .param rlo  = {10k*(0.5 + vin_oc/vdd)}
 .param rup  = {10k - rlo}
 

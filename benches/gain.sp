@@ -6,6 +6,7 @@ feschop closed-loop gain bench
 * transient reads both signs and the gain carries no offset.
 
 .param vin_oc = 5m
+.param duty   = 0.5
 .param t_rel  = {2*tclk + 1n}
 .param t_flip = {12*tclk}
 .param t_stop = {22*tclk}

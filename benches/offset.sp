@@ -4,6 +4,7 @@ feschop residual offset bench
 * ----------------------------------------------------------------------
 
 .param vin_oc = 0
+.param duty   = 0.5
 .param t_rel  = {2*tclk + 1n}
 .param t_stop = {12*tclk}
 .include benches/feschop_bench.inc

@@ -76,9 +76,11 @@ print vid_dc vod_dc vcm_out
 ac lin 1 0.1 0.1
 let a0 = real((v(outp) - v(outn))/(v(inpg) - v(inn)))
 let vos_ota_mv = 1e3*(op1.vod_dc/a0 - op1.vid_dc)
+let vos_ota_abs_mv = abs(vos_ota_mv)
 let a0_db = db(a0)
 echo "a0_db = $&a0_db"
 echo "vos_ota_mv = $&vos_ota_mv"
+echo "vos_ota_abs_mv = $&vos_ota_abs_mv"
 .endc
 
 .end

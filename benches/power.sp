@@ -5,6 +5,7 @@ feschop active power bench
 * The bridge has its own excitation, so vddip carries the IP alone.
 
 .param vin_oc = 5m
+.param duty   = 0.5
 .param t_rel  = {2*tclk + 1n}
 .param t_stop = {12*tclk}
 .include benches/feschop_bench.inc

@@ -7,6 +7,7 @@ feschop test-mode gain bench
 * TSEL is high, so ATEST carries OUTP into the tester's load.
 
 .param vin_oc   = 2.5m
+.param duty   = 0.5
 .param t_rel    = {2*tclk + 1n}
 .param t_strobe = {10*tclk + 2u}
 .param t_stop   = {26*tclk}

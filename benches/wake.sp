@@ -7,6 +7,7 @@ feschop wake-up bench
 * powered down, so the two reads give a gain free of offset.
 
 .param vin_oc = 5m
+.param duty   = 0.5
 .param t_rel_a = {2*tclk + 1n}
 .param t_off_a = {13*tclk + 1u}
 .param t_rel_b = {16*tclk - 1n}

@@ -8,6 +8,7 @@ feschop duty-cycled window bench
 * the first one and the gain carries no offset.
 
 .param vin_oc   = 5m
+.param duty   = 0.5
 .param t_window = 1m
 .param t_rel_1  = {tclk + 1n}
 .param t_off_1  = {t_rel_1 + 60u}
