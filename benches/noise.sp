@@ -4,10 +4,14 @@ feschop input noise bench
 * ----------------------------------------------------------------------
 * ngspice has no periodic noise analysis, so the white noise of the
 * chopped amplifier is estimated from .noise with every chopper held in
-* P1. The white floor is separated from the flicker noise by fitting
-* S(f) = W + K/f at 5 kHz and 20 kHz. The bridge resistors are noiseless.
-* The summing nodes float in the IP; 10 Gohm noiseless bench resistors to
-* VCMI give them the level that the reset leaves (corner near 1.6 Hz).
+* P1. Chopping folds the held amplifier's noise at the odd harmonics n of
+* 100 kHz into the base band with weights 8/(n pi)^2, and the estimate is
+* that weighted mean up to the ninth harmonic. The bridge resistors are
+* noiseless.
+* The summing nodes float in the IP. Noiseless 10 Gohm bench resistors to
+* VCMI and across each Cfb give them the level that the reset leaves and
+* close the loop at DC, so the operating point converges (corners below
+* 2 Hz).
 
 .include analog/fes_afe.spice
 
@@ -34,16 +38,16 @@ ratest atest 0 1meg
 xafe vdd 0 inp inn outp outn clk pd tsel atest rst shrt chen fes_afe
 rdcp xafe.sp xafe.vcmi 10g noisy=0
 rdcn xafe.sn xafe.vcmi 10g noisy=0
+rfbp xafe.sp xafe.xinet.fp 10g noisy=0
+rfbn xafe.sn xafe.xinet.fn 10g noisy=0
 
 .control
-noise v(outp,outn) vsig lin 4 5k 20k
+noise v(outp,outn) vsig lin 9 100k 900k
 setplot noise1
-let s_low  = inoise_spectrum[0]^2
-let s_high = inoise_spectrum[3]^2
-let white  = (s_high*20e3 - s_low*5e3)/15e3
-let vn_5k_nv  = inoise_spectrum[0]*1e9
-let vn_20k_nv = inoise_spectrum[3]*1e9
-let vn_white_nv = sqrt(white)*1e9
-print vn_5k_nv vn_20k_nv vn_white_nv
+let s = inoise_spectrum^2
+let folded = (s[0] + s[2]/9 + s[4]/25 + s[6]/49 + s[8]/81)/(1 + 1/9 + 1/25 + 1/49 + 1/81)
+let vn_100k_nv = inoise_spectrum[0]*1e9
+let vn_white_nv = sqrt(folded)*1e9
+print vn_100k_nv vn_white_nv
 .endc
 .end

@@ -55,7 +55,7 @@ def first_rise(time, values, threshold, after):
 # Benches
 # ----------------------------------------------------------------------
 def wake(folder):
-    names = ["outd", "sumcm", "rst", "outp", "outn"]
+    names = ["outd", "sumcm", "rst", "outp", "outn", "pairvsd"]
     time, wave = fesmeas.read_wrdata(folder / "wave.dat", names)
     params = fesmeas.read_params(folder / "params.txt",
                                  ["t_rel_a", "t_off_a", "t_rel_b", "t_period", "vdd_bench",
@@ -76,6 +76,7 @@ def wake(folder):
         print_figure(f"t_wake_{phase}_us", settle[phase] * 1e6)
         print_figure(f"reset_{phase}_us", (reset_end - release) * 1e6)
         print_figure(f"sum_cm_release_{phase}_mv", wave["sumcm"][index] * 1e3)
+        print_figure(f"pair_vsd_release_{phase}_mv", wave["pairvsd"][index] * 1e3)
 
     print_figure("t_wake_us", fesmeas.worst(settle["a"], settle["b"]) * 1e6)
     print_figure("read_gain_db", fesmeas.gain_db(reads["a"], reads["b"],

@@ -6,8 +6,9 @@ feschop loop stability bench
 * one between the OTA outputs and the Cfb network, the common-mode one
 * between the output pins and the CMFB sense (SENP, SENN). Choppers are
 * held in P1 and TSEL is high, so OUTP carries the tester's load. The
-* summing nodes float in the IP; 10 Gohm bench resistors to VCMI give them
-* the level that the reset leaves (corner near 1.6 Hz).
+* summing nodes float in the IP. 10 Gohm bench resistors to VCMI and
+* across each Cfb give them the level that the reset leaves and close the
+* loop at DC, so the operating point converges (corners below 2 Hz).
 
 vddip  vdd 0 {vdd}
 vbtop  btop 0 {vdd}
@@ -30,6 +31,8 @@ xota  vdd 0 sp sn outp outn senp senn vbp vbn p1 p1b p2 p2b pd fes_ota
 xtmux vdd 0 outp itst tsel atest                               fes_tmux
 rdcp  sp vcmi 10g
 rdcn  sn vcmi 10g
+rfbp  sp xinet.fp 10g
+rfbn  sn xinet.fn 10g
 
 * ---- probes ----
 vdmp outp_fb outp dc 0 ac 0.5

@@ -30,10 +30,15 @@ vtsel tsel_src 0 0
 
 .control
 save v(outp) v(outn) v(busy) v(xdut.xafe.sp) v(xdut.xafe.sn) v(xdut.xafe.vcmi) v(xdut.rst)
+save v(xdut.xafe.xota.tail) v(xdut.xafe.xota.d1p) v(xdut.xafe.xota.d1n)
 run
 let outd = v(outp) - v(outn)
 let sumcm = (v(xdut.xafe.sp) + v(xdut.xafe.sn))/2 - v(xdut.xafe.vcmi)
-wrdata wave.dat outd sumcm v(xdut.rst) v(outp) v(outn)
+let d1p = v(xdut.xafe.xota.d1p)
+let d1n = v(xdut.xafe.xota.d1n)
+let drain = (d1p + d1n + abs(d1p - d1n))/2
+let pairvsd = v(xdut.xafe.xota.tail) - drain
+wrdata wave.dat outd sumcm v(xdut.rst) v(outp) v(outn) pairvsd
 let r_upper = @rbrup[resistance]
 let r_lower = @rbrlo[resistance]
 let r_ref_upper = @rrefup[resistance]

@@ -95,7 +95,8 @@ def test_wake_takes_the_slower_release(tmp_path, capsys):
     outd = np.where(time <= off_a, 0.5 * settle(time, reset_a, tau_a),
                     -0.5 * settle(time, reset_b, tau_b)) + chopped(time, 0.05)
     rst = np.where((time < reset_a) | ((time > off_a) & (time < reset_b)), VDD, 0.0)
-    write_run(tmp_path, time, [outd, 0 * time, rst, outd, outd],
+    pair_vsd = 0.3 - 0.1 * (time > 100e-6)
+    write_run(tmp_path, time, [outd, 0 * time, rst, outd, outd, pair_vsd],
               bridge({"t_rel_a": release_a, "t_off_a": off_a, "t_rel_b": release_b,
                       "t_period": PERIOD}))
     assert post.main(["post.py", "wake", str(tmp_path)]) == 0
@@ -107,6 +108,8 @@ def test_wake_takes_the_slower_release(tmp_path, capsys):
     assert result["t_wake_us"] == max(result["t_wake_a_us"], result["t_wake_b_us"])
     assert result["reset_a_us"] == pytest.approx(20.0, abs=0.05)
     assert result["reset_b_us"] == pytest.approx(10.0, abs=0.05)
+    assert result["pair_vsd_release_a_mv"] == pytest.approx(300.0, abs=1e-6)
+    assert result["pair_vsd_release_b_mv"] == pytest.approx(200.0, abs=1e-6)
     def mean_settle(start, tau, release):
         low, high = release + 40e-6 - start, release + 50e-6 - start
         return 1 - tau / (high - low) * (np.exp(-low / tau) - np.exp(-high / tau))

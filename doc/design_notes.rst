@@ -1,0 +1,127 @@
+======================
+feschop design notes
+======================
+
+Each note below records a design failure met while the first cut was built,
+its cause and its fix. Figures come from schematic runs of `signoff sim` at
+the corner named, with the bench named.
+
+1. Reference
+============
+
+1.1 Reference current far above UT ln 8 / R
+-------------------------------------------
+
+The first reference ran at nearly twice the intended current. The l = 2 um
+NMOS of the kit show strong drain-induced barrier lowering in weak
+inversion. T3 sat with about 0.6 V on its drain and T1 with 0.17 V, which
+raised the effective size ratio K well above 8. Cascode-like devices T1C and
+T3C were added in the 1:8 ratio, so V(VD3) = V(VN) + V(VR) and both devices
+see the same drain-source voltage.
+
+1.2 V(R) above UT ln 8
+----------------------
+
+With the drains matched, V(R) is still about 60 mV at tt instead of 54 mV,
+because T1 is not deep in weak inversion and the mirror drains differ
+slightly. R was raised to 59 kohm so that I0 is 1.005 uA at tt (bench
+bias_op).
+
+1.3 Power-down current
+----------------------
+
+The VCMI follower leaks about 6 nA a device with zero gate-source voltage,
+which kept the power-down current well above the 50 nA aim. VN is clamped to
+VSS in power-down and the follower's drain is opened by its own switch. The
+power-down current is 35 nA at tt and 465 nA at ff_hot (bench bias_op),
+which is still above the aim at the hot corner.
+
+1.4 VCMI ratio
+--------------
+
+VCMI is 5 V(R) through a replica of the follower. A single long resistor
+for 5 R did not track the reference's two segments, so the VCMI resistor is
+built of ten segments of the reference's unit.
+
+1.5 No start at ss_cold
+-----------------------
+
+Without help the self-biased loop stayed at zero current at ss_cold. A
+start-up leg now forces current into the T4 diode until a sense copy of I0
+rises, and then latches off until the next power-down or supply ramp. The
+worst start time is 2.47 us at ss_cold (bench startup).
+
+1.6 Measure names
+-----------------
+
+A ``.meas`` result that carried the name of a circuit node was read back as
+the node's voltage by ngspice. Measure results now have names of their own.
+
+2. OTA
+======
+
+2.1 Gain 5 % low through the input pair's gate-drain capacitance
+----------------------------------------------------------------
+
+The first joined circuit read a gain of 39.36 dB at tt (bench gain), where
+the capacitor ratio and loop gain give about 39.9 dB. A run with the bridge
+replaced by a near-ideal source read the same, so input settling was not
+the cause. At each chopper edge CHmid swaps the first-stage outputs, which
+carry the second stage's input of Vout/A2, so D1P and D1N step by
+2 Vout/A2. The pair's gate-drain capacitance (118 fF of overlap and about
+85 fF intrinsic at tt) pumps that charge into the summing nodes in step with
+the signal, which acts as about 7 fF across each 100 fF Cfb.
+
+The fix has two parts. Cross-coupled off PMOS devices (200 um, source and
+drain together on the opposite first-stage output) return the same charge,
+and the second-stage NMOS went from L = 4 um to 8 um at the same gate level,
+which raised A2 and halved the step. The gain is now 39.84 dB at tt
+(bench gain).
+
+2.2 Input settling at each chopper edge
+---------------------------------------
+
+The bridge's 2.5 kohm and the CHin resistance charge the 10 pF input
+capacitors within about 100 ns of each edge, while CHfb moves the feedback
+charge at once. The summing nodes see about 10 mV for that time and the
+output dips and recovers with the loop's time constant. This costs about
+1 % of gain at tt and has no fix in this cut. The closed-loop gain budget
+carries it.
+
+3. Benches
+==========
+
+3.1 Transient operating point failed in mismatch samples
+--------------------------------------------------------
+
+Two of ten mismatch samples at tt stopped with 'timestep too small' at the
+initial time point, while the decks began with PD low and the reference
+unstarted. The system decks now begin in power-down (PD high from time
+zero), which is where the chip begins each window. The CLK edges while PD
+is high reset the sequencer.
+
+3.2 Plot prefixes in printed parameters
+---------------------------------------
+
+ngspice's ``print`` names a vector of another plot with that plot's name
+(``const.t_rel``), which the parameter reader rejected. The reader drops the
+prefix, and a test case covers it.
+
+3.3 Loop figures lost between analyses
+--------------------------------------
+
+The stability deck computed the differential loop's figures in the first AC
+plot and printed them after the second, where they no longer exist. Each
+loop's figures are now printed after its own analysis.
+
+3.4 ATEST gain read 6 dB low
+----------------------------
+
+ATEST carries OUTP alone, which moves by half of the differential step. The
+test-gain post-processing now doubles the ATEST step.
+
+3.5 Wake deck probed a node of the wrong level
+----------------------------------------------
+
+The wake deck saved RST inside fes_afe, where it is a port of the instance
+and has no node of its own. It now saves RST at the feschop level.

@@ -1,0 +1,148 @@
+=======================
+feschop design review
+=======================
+
+1. Findings of the plan's review
+================================
+
+The plan was reviewed by reading and hand calculation before any design
+work, and each finding below was fixed in the plan. The last column gives
+the bench, corner and figure that show the finding closed, with the value
+read from the schematic in the sign-off run ``signoff run
+signoff/feschop.toml`` of 2026-12-25. No figure here comes from an
+extracted layout or from the model, neither of which exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Bench, corner and figure
+   * - DR-1
+     - serious
+     - A separate short switch between AP and AN forms a divider with the
+       bridge, so AP-AN keeps 12 % of the test step and the test gain
+       reads 1.1 dB low.
+     - No separate switch. The CHin switches put AP and AN both on INN and
+       move AP to INP for the step.
+     - testgain, every corner: V(AP)-V(AN) at the end of STOP is at most
+       3.2e-5 % of the step (ss_cold), against 1 %.
+   * - DR-2
+     - serious
+     - The CMFB sense resistors inside fes_ota leave no place to break the
+       common-mode loop, so its margin cannot be measured.
+     - fes_ota has SENP and SENN as ports, tied to OUTP and OUTN in
+       fes_afe.
+     - stab, every corner: pm_cm_deg 52.6 (ff_hot) to 63.1 (ss_cold). The
+       planted fault that raises the error amplifier's gain is not built
+       yet and is on the pending list.
+   * - DR-3
+     - serious
+     - Bias, reset and settling in series with one-period averaging give
+       t_wake of 50 to 60 us.
+     - Reference starts inside the reset, which ends on the second rising
+       CLK edge after PD falls. Loop bandwidth of at least 50 kHz.
+     - wake, every corner, both PD phases: t_wake 35.6 to 40.2 us with PD
+       1 ns after an edge (reset 20.0 us), 25.6 to 30.2 us with PD 1 ns
+       before one (reset 10.0 us).
+   * - DR-4
+     - serious
+     - An unbuffered VCMI leaves the summing nodes 70 to 230 mV low at
+       release.
+     - VCMI is buffered (30 kohm at most). RS holds SP, SN, FP and FN on
+       VCMI through the reset.
+     - wake, every corner, both PD phases: summing-node common mode less
+       VCMI at release -0.17 to +0.03 mV, against 20 mV. The pair's V_SD
+       at release is 294 mV at ss_cold.
+   * - DR-5
+     - serious
+     - The bridge on the measured supply reads 318 uW.
+     - The bridge has its own source. Power is read at the IP's VDD pin.
+     - power, tt: IP 25.2 uA (30.3 uW) and bridge 240 uA, read apart.
+   * - DR-6
+     - serious
+     - A fixed bridge imbalance on VDD misreads the gain by up to 0.9 dB
+       at the supply limits.
+     - The imbalance follows {vdd}. The gain divides by the open-circuit
+       difference from the bench's resistors and supply.
+     - gain, every corner: open-circuit input 5.000 mV printed beside
+       gain_db of 39.77 (ss_hot) to 39.84 dB (tt).
+   * - DR-7
+     - serious
+     - Mid-rail switches sized at tt rise several times in resistance at
+       ss_cold, and an FP-FN short leaves I R on Cfb at release.
+     - Every mid-rail switch sized at ss_cold, 1.08 V. FP and FN go to
+       VCMI through RS while CHfb is open.
+     - inet_switch, ss_cold: CHin on-resistance 1.52 kohm at 0.54 V,
+       against 2 kohm. gain_swing, ss_cold, ten mismatch samples: output
+       peaks 0.224 V to 0.834 V, inside 0.15 V to 0.93 V. Wake with the
+       largest-offset sample is not run yet (the wake bench has no
+       mismatch samples).
+   * - DR-8
+     - serious
+     - With TSEL high the tester's 10 pF and 1 Mohm hang on OUTP, and a CM
+       loop placed against 2 pF loses its margin.
+     - stab runs with TSEL high and the ATEST load. The CM crossover is
+       placed against that load.
+     - stab, ss_hot and ff_hot: pm_cm_deg 61.6 and 52.6. testgain through
+       ATEST reads 39.82 to 40.03 dB.
+   * - DR-9
+     - minor
+     - A bias test copy of I0 into 1 Mohm leaves saturation at ss_hot and
+       ff_hot.
+     - The test copy is I0/4.
+     - bias_op, ff_hot: I(ATEST) 1.008 times I0/4, against 2 %. It is
+       1.004 at tt.
+   * - DR-10
+     - minor
+     - The gain budget charged 1 % to the input impedance, which costs no
+       gain, so a model carrying it would disagree with the transistors.
+     - Budget corrected. The input current is a datasheet figure.
+     - Not run yet, because the model is not built (pending list).
+
+2. Cases of the second review
+=============================
+
+Three more cases came from a second reading of the plan and the
+specification. Each is kept as a row of the project's configuration where a
+bench can show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - ID
+     - Failing case
+     - Fix
+     - Bench, corner and figure
+   * - SR-1
+     - The summing nodes have no DC restore, so a CLK duty D turns the OTA
+       offset into an input offset of 1.1 Vos (2D-1). At 51 % and 2.5 mV
+       this alone is 55 uV.
+     - CLK duty tolerance of 50 +/- 0.4 % in the pin table. The budget
+       gains a term of at most 22 uV at the 2.5 mV OTA offset limit.
+     - offset_duty, tt, ten samples at 50.4 %: at most 6.0 uV, against
+       50 uV. ota_offset, ten samples a corner: at most 0.74 mV at tt,
+       against 2.5 mV.
+   * - SR-2
+     - No bench checks that ripple and full scale together stay unclipped
+       in every mismatch sample.
+     - The offset bench prints each sample's ripple peak and output
+       levels. Row gain_swing reads the full-scale gain of ten samples at
+       ss_cold.
+     - gain_swing, ss_cold: 39.78 to 39.81 dB, peaks 0.224 V to 0.834 V.
+       offset, every corner: ripple peak at most 65 mV. The model's part
+       is not built yet (pending list).
+   * - SR-3
+     - The strobe's trigger, width and timing are undefined, and the
+       tester cannot tell which state it reads.
+     - Rising-edge trigger through a two-flop synchroniser, high and low
+       for at least two CLK periods, N_T of 4 periods, and a BUSY pin. The
+       read points are counted from the rise of BUSY.
+     - logic, self-checking bench with strobes held across the sequence
+       and across release: failures 0. The planted level-trigger fault
+       fails logic_bench. testgain, every corner: BUSY rises 28.0 us after
+       the strobe.

@@ -1,0 +1,174 @@
+# feschop
+
+feschop is a chopper-stabilized, capacitively coupled instrumentation
+amplifier for the 5 kohm resistive bridge of a duty-cycled pressure sensor,
+on IHP SG13G2 (sg13_lv MOS, cap_cmim and rppd, 1.08 V to 1.32 V, -40 C to
+85 C). Its gain of 40 dB is the ratio of 100 unit input capacitors to one
+feedback unit. A weak-inversion constant-gm reference biases it, so the
+input pair's gm is a size ratio over one rppd resistor and holds over
+temperature. In each 1 ms window the amplifier wakes from power-down,
+settles within 50 us, is read and powers down again. A production tester
+drives its test mode, which applies a known charge step through the input
+chopper.
+
+This is the first cut: every analog block is transistors on the kit and
+the sequencer is SystemVerilog, simulated together in ngspice with Icarus.
+Nothing is drawn yet, and every figure below comes from the schematic.
+
+## 1. Block diagram
+
+The signal path and the blocks that drive it are shown below.
+
+```
+  bridge    CHin                Cin = 100 Cu       fes_ota
+  INP ───┬─[chopper   ]── AP ──||── SP ──┬──(+) PMOS pair, CHmid,       ┌── OUTP ── 2 pF
+  INN ───┴─[and short ]── AN ──||── SN ──┼──(-) Miller stage, CMFB ─────┼── OUTN ── 2 pF
+                                         │      SENP, SENN ◄── OUTP, OUTN
+      SP, SN, FP, FN ─[RS]─ VCMI         └──||── FP ─[CHfb chopper]─────┘
+                                         Cfb = Cu
+
+  fes_bias    reference, start-up, power-down ──► VBP, VBN, VCMI, ITST
+  fes_clkgen  CLK, CHEN, PD ──► P1 P1B P2 P2B (non-overlapping) ──► CHin, CHmid, CHfb
+  fes_ctrl    CLK, PD, TSTB ──► RST, SHRT, CHEN, BUSY
+  fes_tmux    ATEST ◄── OUTP (TSEL high) or ITST (TSEL low)
+```
+
+The blocks and their files are listed in the table below.
+
+| Cell       | File                    | Contents                                                          |
+|------------|-------------------------|-------------------------------------------------------------------|
+| fes_bias   | analog/fes_bias.spice   | constant-gm reference, start-up leg, power-down clamps, VCMI follower, test copy I0/4 |
+| fes_ota    | analog/fes_ota.spice    | PMOS input pair, CHmid, Miller stage, CMFB with VCMO, Cgd neutralisation |
+| fes_inet   | analog/fes_inet.spice   | CHin, Cin, Cfb, CHfb, RS and the switch gating                    |
+| fes_clkgen | analog/fes_clkgen.spice | non-overlapping phases, held in P1 when CHEN is low or PD is high |
+| fes_tmux   | analog/fes_tmux.spice   | transmission-gate mux to ATEST                                    |
+| fes_afe    | analog/fes_afe.spice    | analog top, instances only                                        |
+| fes_ctrl   | rtl/fes_ctrl.sv         | wake reset, strobe synchroniser and test sequencer                |
+| feschop    | analog/feschop.spice    | fes_afe with fes_ctrl through d_cosim and the kit's buffers       |
+
+The capacitor units of fes_inet are written by analog/gen_inet_caps.py
+between the markers in that file.
+
+## 2. Pins
+
+The pins of feschop are listed in the table below. The plan's port table
+is changed in one place: feschop and fes_ctrl gain BUSY, so that a tester
+can tell which state of the test sequence it reads.
+
+| Pin   | Direction | Function                                                                  |
+|-------|-----------|---------------------------------------------------------------------------|
+| VDD   | supply    | 1.08 V to 1.32 V                                                          |
+| VSS   | supply    | ground                                                                    |
+| INP   | input     | bridge output, positive                                                   |
+| INN   | input     | bridge output, negative                                                   |
+| OUTP  | output    | output, positive, 2 pF load                                               |
+| OUTN  | output    | output, negative, 2 pF load                                               |
+| CLK   | input     | chopper and sequencer clock, 100 kHz, duty 50 % +/- 0.4 %                |
+| PD    | input     | power-down, high; its fall starts a window                               |
+| TSTB  | input     | test strobe, rising edge, high and low for at least 2 CLK periods        |
+| TSEL  | input     | ATEST select: high for OUTP, low for the bias test current              |
+| ATEST | output    | analog test pin, for a 10 pF and 1 Mohm tester load                     |
+| BUSY  | output    | high during the wake reset and the test sequence                         |
+
+The CLK duty tolerance comes from the residual offset budget. The summing
+nodes have no DC restore, so a duty D leaves 1.1 Vos (2D - 1) of the OTA
+offset Vos at the input. At the 2.5 mV OTA offset limit, 0.4 % adds 22 uV
+to the 25 uV that the design leaves.
+
+## 3. Operation
+
+PD high holds the amplifier in power-down. After PD falls, the wake reset
+holds the inputs shorted and the summing nodes and Cfb on VCMI until the
+second rising CLK edge, which is 10 us to 20 us later. The amplifier then
+runs in normal mode, and the period-averaged output reaches 1 % of its
+final value within 50 us of the release.
+
+A rising edge of TSTB in normal mode starts one test sequence. The strobe
+passes a two-flop synchroniser, so it must stay high and low for at least
+two CLK periods. A strobe that is already high at release, or that rises
+during the reset or a sequence, starts nothing. BUSY rises on the CLK edge
+that starts SHORT, two to three periods after the strobe rises. Each state
+lasts N_T = 4 CLK periods, and the states run as listed below.
+
+| State | CLK periods after BUSY rises | CHin               | CHfb and CHmid | Read                       |
+|-------|------------------------------|--------------------|----------------|----------------------------|
+| SHORT | 0 to 4                       | AP and AN on INN   | chop           |                            |
+| STOP  | 4 to 8                       | AP and AN on INN   | held in P1     | in the period from 7 to 8  |
+| STEP  | 8 to 12                      | AP on INP, AN on INN | held in P1   | in the period from 11 to 12 |
+| reset | 12 to 14                     | AP and AN on INN   | RS on          |                            |
+
+BUSY falls when normal mode resumes. The test gain is the STEP reading less
+the STOP reading, over the tester's 2.5 mV step. Through ATEST (TSEL high)
+the tester reads OUTP alone, which moves by half of the differential step.
+
+## 4. Results
+
+The figures below come from the schematic, with estimated wire loads, in
+the sign-off run `signoff run signoff/feschop.toml` of 2026-12-25. Nothing
+is extracted and the model does not exist yet. The corner is the worst of
+the locked corners (tt; ss_cold and ss_hot at 1.08 V; ff_hot at 1.32 V)
+unless the row names one, and mismatch rows read ten fixed-seed samples at
+each corner.
+
+| Figure                                      | Limit            | Value          | Corner             |
+|---------------------------------------------|------------------|----------------|--------------------|
+| Input white noise (choppers held, folded)   | 40 nV/rtHz       | 29.1 nV/rtHz   | ss_hot             |
+| Residual input offset, every sample         | 50 uV            | 3.7 uV         | ss_hot, sample 4   |
+| Residual offset, CLK duty 50.4 %            | 50 uV            | 6.0 uV         | tt, sample 9       |
+| OTA input offset, every sample              | 2.5 mV           | 0.74 mV        | tt, sample 1       |
+| Closed-loop gain at +/-5 mV                 | 39.2 to 40.4 dB  | 39.77 dB       | ss_hot             |
+| Gain at full scale, every sample            | 39.2 to 40.4 dB  | 39.78 dB       | ss_cold, sample 7  |
+| Wake-up to 1 %                              | 50 us            | 40.2 us        | ss_hot             |
+| Gain read after wake-up                     | 39.2 to 40.4 dB  | 39.77 dB       | ss_hot             |
+| Gain read in the second of two windows      | 39.2 to 40.4 dB  | 39.84 dB       | tt                 |
+| Active power                                | 60 uW            | 30.3 uW        | tt                 |
+| Input-pair gm over its typical value        | 0.75 to 1.25     | 0.88 to 1.16   | ss_hot, ff_hot     |
+| Test-mode gain less normal gain             | 0.5 dB           | 0.27 dB        | ff_hot             |
+| Phase margin, differential loop             | 45 deg           | 86.9 deg       | ff_hot             |
+| Phase margin, common-mode loop (ATEST load) | 45 deg           | 52.6 deg       | ff_hot             |
+| Reference start-up                          | 10 us            | 2.5 us         | ss_cold            |
+| Sequencer bench failures                    | 0                | 0              | RTL                |
+| Outputs unknown after reset                 | 0                | 0              | RTL                |
+
+The stretch rows are missed for noise (25 nV/rtHz) at the slow and fast
+hot corners and met for offset (10 uV). The model's gain row and the
+sequencer's flow rows are not measured, because those parts are not built.
+signoff/pending lists them with every other open item.
+
+## 5. Use
+
+The main job runs the wake bench at the typical corner: the amplifier
+wakes at both PD phases with a 5 mV input, and the run prints t_wake_us and
+the gain read after it (read_gain_db).
+
+    make wake
+
+The project's tests and the whole sign-off run with the command below,
+which is what CI runs.
+
+    bash .ci/run
+
+`make sim BENCH=gain CORNER=ss_hot` runs one bench at one corner.
+
+## 6. Tools
+
+The project needs the tools below. `.ci/run` checks for each and installs
+make, pytest and NumPy where they are missing.
+
+| Tool                | Use                                                  |
+|---------------------|------------------------------------------------------|
+| `signoff`           | the project's sign-off: runs every bench and judges every row |
+| ngspice 45          | every analog bench, with the kit's OSDI models       |
+| Icarus Verilog 13   | the sequencer in d_cosim and its own benches         |
+| IHP SG13G2 0.3.0    | under $PDK_ROOT                                       |
+| Python 3.11, NumPy, pytest | post-processing, the gm bench and the tests   |
+
+Only a run whose last line is SIGNOFF PASS is signed off. Until every
+item of signoff/pending is closed, `signoff run` ends in SIGNOFF OPEN or
+SIGNOFF FAIL.
+
+## 7. Documents
+
+doc/design_review.rst holds the findings of the plan's review and the runs
+that show each one closed. doc/design_notes.rst records each design
+failure met on the way, with its cause and fix.
