@@ -125,3 +125,27 @@ test-gain post-processing now doubles the ATEST step.
 
 The wake deck saved RST inside fes_afe, where it is a port of the instance
 and has no node of its own. It now saves RST at the feschop level.
+
+3.6 White noise read low by a two-point fit
+-------------------------------------------
+
+The noise bench first separated the white floor from the flicker noise by
+fitting W + K/f at 5 kHz and 20 kHz, which read 19.4 nV/rtHz at tt. A sweep
+from 1 kHz to 1 MHz showed the held amplifier's low-frequency noise falling
+faster than 1/f, so the fit was too low at tt and returned no real value at
+ff_hot. The estimate is now the mean of the held amplifier's noise at the
+odd chopper harmonics up to the ninth, weighted by 8/(n pi)^2 as chopping
+folds them into the base band. It reads 24.8 nV/rtHz at tt and
+29.1 nV/rtHz at ss_hot.
+
+3.7 AC decks needed a transient operating point
+-----------------------------------------------
+
+The noise and stability decks left the summing nodes on 10 Gohm to VCMI
+only, so the differential loop was open at DC and the operating point
+converged only through ngspice's transient fallback. Noiseless 10 Gohm
+resistors across each Cfb now close the loop at DC, with corners below
+2 Hz, and the operating point converges directly. The transient decks
+still begin in power-down with floating summing nodes, and some corners
+take the transient fallback for their first point. Nothing is read before
+the reset has held those nodes on VCMI.
