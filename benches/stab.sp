@@ -53,7 +53,8 @@ let dm_db = db(loop_dm)
 let dm_deg = cph(loop_dm)*180/pi
 meas ac ugf_dm when dm_db=0 fall=1
 meas ac phase_dm find dm_deg at=ugf_dm
-let pm_dm_deg = 180 + phase_dm
+* The unwrapped phase can start a turn away, so it is taken into (-360, 0].
+let pm_dm_deg = 180 + phase_dm - 360*ceil(phase_dm/360)
 let ugf_dm_khz = ugf_dm/1e3
 let a_loop_dm_db = dm_db[0]
 print a_loop_dm_db ugf_dm_khz pm_dm_deg
@@ -68,7 +69,7 @@ let cm_db = db(loop_cm)
 let cm_deg = cph(loop_cm)*180/pi
 meas ac ugf_cm when cm_db=0 fall=1
 meas ac phase_cm find cm_deg at=ugf_cm
-let pm_cm_deg = 180 + phase_cm
+let pm_cm_deg = 180 + phase_cm - 360*ceil(phase_cm/360)
 let ugf_cm_khz = ugf_cm/1e3
 let a_loop_cm_db = cm_db[0]
 

@@ -12,7 +12,7 @@ the corner named, with the bench named.
 1.1 Reference current far above UT ln 8 / R
 -------------------------------------------
 
-The first reference ran at nearly twice the intended current. The l = 2 um
+The first reference ran well above its intended current. The l = 2 um
 NMOS of the kit show strong drain-induced barrier lowering in weak
 inversion. T3 sat with about 0.6 V on its drain and T1 with 0.17 V, which
 raised the effective size ratio K well above 8. Cascode-like devices T1C and
@@ -36,20 +36,22 @@ VSS in power-down and the follower's drain is opened by its own switch. The
 power-down current is 35 nA at tt and 465 nA at ff_hot (bench bias_op),
 which is still above the aim at the hot corner.
 
-1.4 VCMI ratio
---------------
-
-VCMI is 5 V(R) through a replica of the follower. A single long resistor
-for 5 R did not track the reference's two segments, so the VCMI resistor is
-built of ten segments of the reference's unit.
-
-1.5 No start at ss_cold
+1.4 No start at ss_cold
 -----------------------
 
 Without help the self-biased loop stayed at zero current at ss_cold. A
 start-up leg now forces current into the T4 diode until a sense copy of I0
 rises, and then latches off until the next power-down or supply ramp. The
 worst start time is 2.47 us at ss_cold (bench startup).
+
+1.5 Test copy low at ss_cold
+---------------------------
+
+The bias test current reads 0.979 of I0/4 at ss_cold into the tester's
+load, against 0.98 to 1.02 (bench bias_op). It is 0.996 at tt and 1.008 at
+ff_hot. The copy is four stacked unit PMOS, which fall behind the unit
+mirror at cold, while a single unit copy stays within 0.1 % of I0. The
+cause inside the stack is not isolated yet and the row stays open.
 
 1.6 Measure names
 -----------------
@@ -65,8 +67,8 @@ the node's voltage by ngspice. Measure results now have names of their own.
 
 The first joined circuit read a gain of 39.36 dB at tt (bench gain), where
 the capacitor ratio and loop gain give about 39.9 dB. A run with the bridge
-replaced by a near-ideal source read the same, so input settling was not
-the cause. At each chopper edge CHmid swaps the first-stage outputs, which
+replaced by a near-ideal source read only 1 % higher, so input settling
+was not the main cause. At each chopper edge CHmid swaps the first-stage outputs, which
 carry the second stage's input of Vout/A2, so D1P and D1N step by
 2 Vout/A2. The pair's gate-drain capacitance (118 fF of overlap and about
 85 fF intrinsic at tt) pumps that charge into the summing nodes in step with
@@ -149,3 +151,13 @@ resistors across each Cfb now close the loop at DC, with corners below
 still begin in power-down with floating summing nodes, and some corners
 take the transient fallback for their first point. Nothing is read before
 the reset has held those nodes on VCMI.
+
+3.8 Phase margin a turn off
+---------------------------
+
+At ss_cold the unwrapped loop phase started at +162 degrees instead of
+-198, so the differential phase margin read 448.9 degrees. The phase at
+crossover is now taken into (-360, 0] before the margin is formed, which
+reads 88.9 degrees there. This assumes that the loop phase at crossover
+lies within one turn below zero, which holds for both loops at every
+corner run here.

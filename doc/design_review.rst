@@ -36,7 +36,7 @@ extracted layout or from the model, neither of which exists yet.
        common-mode loop, so its margin cannot be measured.
      - fes_ota has SENP and SENN as ports, tied to OUTP and OUTN in
        fes_afe.
-     - stab, every corner: pm_cm_deg 52.6 (ff_hot) to 63.1 (ss_cold). The
+     - stab, every corner: pm_cm_deg 52.4 (ff_hot) to 63.2 (ss_cold). The
        planted fault that raises the error amplifier's gain is not built
        yet and is on the pending list.
    * - DR-3
@@ -87,15 +87,16 @@ extracted layout or from the model, neither of which exists yet.
        loop placed against 2 pF loses its margin.
      - stab runs with TSEL high and the ATEST load. The CM crossover is
        placed against that load.
-     - stab, ss_hot and ff_hot: pm_cm_deg 61.6 and 52.6. testgain through
+     - stab, ss_hot and ff_hot: pm_cm_deg 61.6 and 52.4. testgain through
        ATEST reads 39.82 to 40.03 dB.
    * - DR-9
      - minor
      - A bias test copy of I0 into 1 Mohm leaves saturation at ss_hot and
        ff_hot.
      - The test copy is I0/4.
-     - bias_op, ff_hot: I(ATEST) 1.008 times I0/4, against 2 %. It is
-       1.004 at tt.
+     - bias_op, ff_hot: I(ATEST) 1.008 times I0/4, against 2 %. The
+       project's own row over every corner is missed at ss_cold, where it
+       reads 0.979 (pending list).
    * - DR-10
      - minor
      - The gain budget charged 1 % to the input impedance, which costs no
@@ -125,8 +126,8 @@ bench can show it.
      - CLK duty tolerance of 50 +/- 0.4 % in the pin table. The budget
        gains a term of at most 22 uV at the 2.5 mV OTA offset limit.
      - offset_duty, tt, ten samples at 50.4 %: at most 6.0 uV, against
-       50 uV. ota_offset, ten samples a corner: at most 0.74 mV at tt,
-       against 2.5 mV.
+       50 uV. ota_offset, ten samples a corner: at most 0.77 mV at
+       ss_hot, against 2.5 mV.
    * - SR-2
      - No bench checks that ripple and full scale together stay unclipped
        in every mismatch sample.

@@ -115,7 +115,7 @@ each corner.
 | Input white noise (choppers held, folded)   | 40 nV/rtHz       | 29.1 nV/rtHz   | ss_hot             |
 | Residual input offset, every sample         | 50 uV            | 3.7 uV         | ss_hot, sample 4   |
 | Residual offset, CLK duty 50.4 %            | 50 uV            | 6.0 uV         | tt, sample 9       |
-| OTA input offset, every sample              | 2.5 mV           | 0.74 mV        | tt, sample 1       |
+| OTA input offset, every sample              | 2.5 mV           | 0.77 mV        | ss_hot, sample 1   |
 | Closed-loop gain at +/-5 mV                 | 39.2 to 40.4 dB  | 39.77 dB       | ss_hot             |
 | Gain at full scale, every sample            | 39.2 to 40.4 dB  | 39.78 dB       | ss_cold, sample 7  |
 | Wake-up to 1 %                              | 50 us            | 40.2 us        | ss_hot             |
@@ -124,14 +124,17 @@ each corner.
 | Active power                                | 60 uW            | 30.3 uW        | tt                 |
 | Input-pair gm over its typical value        | 0.75 to 1.25     | 0.88 to 1.16   | ss_hot, ff_hot     |
 | Test-mode gain less normal gain             | 0.5 dB           | 0.27 dB        | ff_hot             |
-| Phase margin, differential loop             | 45 deg           | 86.9 deg       | ff_hot             |
-| Phase margin, common-mode loop (ATEST load) | 45 deg           | 52.6 deg       | ff_hot             |
+| Phase margin, differential loop             | 45 deg           | 86.8 deg       | ff_hot             |
+| Phase margin, common-mode loop (ATEST load) | 45 deg           | 52.4 deg       | ff_hot             |
 | Reference start-up                          | 10 us            | 2.5 us         | ss_cold            |
+| CHin on-resistance at 0.54 V                | 2 kohm           | 1.52 kohm      | ss_cold            |
+| Bias test current over I0/4 (ATEST load)    | 0.98 to 1.02     | 0.979 (missed) | ss_cold            |
 | Sequencer bench failures                    | 0                | 0              | RTL                |
 | Outputs unknown after reset                 | 0                | 0              | RTL                |
 
 The stretch rows are missed for noise (25 nV/rtHz) at the slow and fast
-hot corners and met for offset (10 uV). The model's gain row and the
+hot corners and met for offset (10 uV). The bias test current is the only
+gated row missed on transistors, by 0.1 % at ss_cold. The model's gain row and the
 sequencer's flow rows are not measured, because those parts are not built.
 signoff/pending lists them with every other open item.
 
