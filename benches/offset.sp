@@ -7,24 +7,5 @@ feschop residual offset bench
 .param duty   = 0.5
 .param t_rel  = {2*tclk + 1n}
 .param t_stop = {12*tclk}
-.include benches/feschop_bench.inc
-
-vbtop btop 0 {vdd}
-vbbot bbot 0 0
-vpd   pd_src 0 pwl(0 {vdd} {t_rel-0.5n} {vdd} {t_rel+0.5n} 0)
-vtstb tstb_src 0 0
-vtsel tsel_src 0 0
-
-.csparam t_rel     = {t_rel}
-.csparam t_period  = {tclk}
-.csparam vdd_bench = {vdd}
-.tran 10n {t_stop} 0 50n
-
-.control
-save v(outp) v(outn)
-run
-let outd = v(outp) - v(outn)
-wrdata wave.dat outd v(outp) v(outn)
-print t_rel t_period vdd_bench > params.txt
-.endc
+.include benches/offset_run.inc
 .end

@@ -1,0 +1,25 @@
+* ----------------------------------------------------------------------
+* offset_run.inc   balanced-bridge run shared by the offset decks
+* ----------------------------------------------------------------------
+* A deck that includes this sets vin_oc, duty, t_rel and t_stop.
+
+.include benches/feschop_bench.inc
+
+vbtop btop 0 {vdd}
+vbbot bbot 0 0
+vpd   pd_src 0 pwl(0 {vdd} {t_rel-0.5n} {vdd} {t_rel+0.5n} 0)
+vtstb tstb_src 0 0
+vtsel tsel_src 0 0
+
+.csparam t_rel     = {t_rel}
+.csparam t_period  = {tclk}
+.csparam vdd_bench = {vdd}
+.tran 10n {t_stop} 0 50n
+
+.control
+save v(outp) v(outn)
+run
+let outd = v(outp) - v(outn)
+wrdata wave.dat outd v(outp) v(outn)
+print t_rel t_period vdd_bench > params.txt
+.endc
