@@ -4,7 +4,9 @@ feschop design notes
 
 Each note below records a design failure met while the first cut was built,
 its cause and its fix. Figures come from schematic runs of `signoff sim` at
-the corner named, with the bench named.
+the corner named, with the project's bench named. Where a note says scratch
+run, the figure comes from a schematic deck written for that diagnosis at
+tt, which is not kept in the project.
 
 1. Reference
 ============
@@ -14,8 +16,8 @@ the corner named, with the bench named.
 
 The first reference ran well above its intended current. The l = 2 um
 NMOS of the kit show strong drain-induced barrier lowering in weak
-inversion. T3 sat with about 0.6 V on its drain and T1 with 0.17 V, which
-raised the effective size ratio K well above 8. Cascode-like devices T1C and
+inversion. T3 sat with about 0.6 V on its drain and T1 with 0.17 V (as
+the netlist's comment records from that run), which raised the effective size ratio K well above 8. Cascode-like devices T1C and
 T3C were added in the 1:8 ratio, so V(VD3) = V(VN) + V(VR) and both devices
 see the same drain-source voltage.
 
@@ -66,19 +68,20 @@ the node's voltage by ngspice. Measure results now have names of their own.
 ----------------------------------------------------------------
 
 The first joined circuit read a gain of 39.36 dB at tt (bench gain), where
-the capacitor ratio and loop gain give about 39.9 dB. A run with the bridge
-replaced by a near-ideal source read only 1 % higher, so input settling
-was not the main cause. At each chopper edge CHmid swaps the first-stage outputs, which
+the capacitor ratio and loop gain give about 39.9 dB. A scratch run with the
+bridge replaced by a near-ideal source read only 1 % higher, so input
+settling was not the main cause. At each chopper edge CHmid swaps the first-stage outputs, which
 carry the second stage's input of Vout/A2, so D1P and D1N step by
 2 Vout/A2. The pair's gate-drain capacitance (118 fF of overlap and about
-85 fF intrinsic at tt) pumps that charge into the summing nodes in step with
+85 fF intrinsic at tt, from a scratch operating point) pumps that charge into the summing nodes in step with
 the signal, which acts as about 7 fF across each 100 fF Cfb.
 
 The fix has two parts. Cross-coupled off PMOS devices (200 um, source and
 drain together on the opposite first-stage output) return the same charge,
 and the second-stage NMOS went from L = 4 um to 8 um at the same gate level,
-which raised A2 and halved the step. The gain is now 39.84 dB at tt
-(bench gain).
+which raised A2 and halved the step. In scratch runs the neutralisation
+alone recovered most of the loss and the longer device alone about 1 %.
+The gain is now 39.84 dB at tt (bench gain).
 
 2.2 Input settling at each chopper edge
 ---------------------------------------
@@ -87,7 +90,8 @@ The bridge's 2.5 kohm and the CHin resistance charge the 10 pF input
 capacitors within about 100 ns of each edge, while CHfb moves the feedback
 charge at once. The summing nodes see about 10 mV for that time and the
 output dips and recovers with the loop's time constant. This costs about
-1 % of gain at tt and has no fix in this cut. The closed-loop gain budget
+1 % of gain at tt (the scratch run with a near-ideal source) and has no fix
+in this cut. The closed-loop gain budget
 carries it.
 
 3. Benches
@@ -132,13 +136,13 @@ and has no node of its own. It now saves RST at the feschop level.
 -------------------------------------------
 
 The noise bench first separated the white floor from the flicker noise by
-fitting W + K/f at 5 kHz and 20 kHz, which read 19.4 nV/rtHz at tt. A sweep
-from 1 kHz to 1 MHz showed the held amplifier's low-frequency noise falling
+fitting W + K/f at 5 kHz and 20 kHz, which read 19.4 nV/rtHz at tt. A scratch
+sweep of the noise deck from 1 kHz to 1 MHz showed the held amplifier's low-frequency noise falling
 faster than 1/f, so the fit was too low at tt and returned no real value at
 ff_hot. The estimate is now the mean of the held amplifier's noise at the
 odd chopper harmonics up to the ninth, weighted by 8/(n pi)^2 as chopping
 folds them into the base band. It reads 24.8 nV/rtHz at tt and
-29.1 nV/rtHz at ss_hot.
+29.1 nV/rtHz at ss_hot (bench noise).
 
 3.7 AC decks needed a transient operating point
 -----------------------------------------------
@@ -156,7 +160,8 @@ the reset has held those nodes on VCMI.
 ---------------------------
 
 At ss_cold the unwrapped loop phase started at +162 degrees instead of
--198, so the differential phase margin read 448.9 degrees. The phase at
+-198, so the differential phase margin read 448.9 degrees in the sign-off
+run. The phase at
 crossover is now taken into (-360, 0] before the margin is formed, which
 reads 88.9 degrees there. This assumes that the loop phase at crossover
 lies within one turn below zero, which holds for both loops at every

@@ -151,7 +151,9 @@ which is what CI runs.
 
     bash .ci/run
 
-`make sim BENCH=gain CORNER=ss_hot` runs one bench at one corner.
+`make sim BENCH=gain CORNER=ss_hot` runs one bench at one corner. The
+block benches ota_loop, clkgen and tmux have no row of their own, so
+`signoff run` leaves them out and they run only this way.
 
 ## 6. Tools
 
