@@ -8,7 +8,7 @@
 * First stage
 * ----------------------------------------------------------------
 
-* tail, 8 x I0
+* tail, 16 x I0
 XMT1  TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 XMT2  TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 XMT3  TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
@@ -17,14 +17,22 @@ XMT5  TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 XMT6  TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 XMT7  TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 XMT8  TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XMT9  TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XMT10 TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XMT11 TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XMT12 TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XMT13 TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XMT14 TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XMT15 TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XMT16 TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 
 * input pair
 * W/L of 300 keeps the pair below an inversion coefficient of 0.1 at
 * ss_cold, where it is highest. The bulk sits at VDD so that body effect
 * lifts TAIL and leaves the pair about 0.25 V of drain headroom above the
 * second-stage gate level, which its output resistance needs.
-XM1   D1P INP TAIL VDD sg13_lv_pmos w=300u l=1u ng=30
-XM2   D1N INN TAIL VDD sg13_lv_pmos w=300u l=1u ng=30
+XM1   D1P INP TAIL VDD sg13_lv_pmos w=600u l=1u ng=60
+XM2   D1N INN TAIL VDD sg13_lv_pmos w=600u l=1u ng=60
 
 * Cgd neutralisation
 * CHmid flips D1P and D1N by twice Vout/A2 at every edge, and the pair's
@@ -32,17 +40,17 @@ XM2   D1N INN TAIL VDD sg13_lv_pmos w=300u l=1u ng=30
 * summing nodes in step with the signal, which read 5 % of gain low.
 * Off devices with source and drain together cross-couple the same
 * charge back. 200u covers the overlap and the intrinsic part.
-XMNP  D1N INP D1N VDD sg13_lv_pmos w=200u l=1u ng=20
-XMNN  D1P INN D1P VDD sg13_lv_pmos w=200u l=1u ng=20
+XMNP  D1N INP D1N VDD sg13_lv_pmos w=400u l=1u ng=40
+XMNN  D1P INN D1P VDD sg13_lv_pmos w=400u l=1u ng=40
 
 * loads, driven whole by the CMFB
 * The long lower device sets the current and its match. The wide upper
 * device shares its gate and cascodes it, lifting the output resistance
 * with no bias of its own.
-XMLP  SLP LOADB VSS VSS sg13_lv_nmos w=4.8u l=4.8u ng=8
-XMCP  D1P LOADA SLP VSS sg13_lv_nmos w=16u l=2u ng=8
-XMLN  SLN LOADB VSS VSS sg13_lv_nmos w=4.8u l=4.8u ng=8
-XMCN  D1N LOADA SLN VSS sg13_lv_nmos w=16u l=2u ng=8
+XMLP  SLP LOADB VSS VSS sg13_lv_nmos w=9.6u l=4.8u ng=16
+XMCP  D1P LOADA SLP VSS sg13_lv_nmos w=32u l=2u ng=16
+XMLN  SLN LOADB VSS VSS sg13_lv_nmos w=9.6u l=4.8u ng=16
+XMCN  D1N LOADA SLN VSS sg13_lv_nmos w=32u l=2u ng=16
 
 * ----------------------------------------------------------------
 * CHmid, straight in P1 and crossed in P2
@@ -80,8 +88,8 @@ XMSN4 OUTN VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 * Miller compensation with nulling resistor
 XRZP  G2P ZP VSS rppd w=0.5u l=192u
 XRZN  G2N ZN VSS rppd w=0.5u l=192u
-XCCP  ZP OUTP cap_cmim w=40u l=40u
-XCCN  ZN OUTN cap_cmim w=40u l=40u
+XCCP  ZP OUTP cap_cmim w=56.6u l=56.6u
+XCCN  ZN OUTN cap_cmim w=56.6u l=56.6u
 * bottom-plate wire load of each Miller capacitor, estimate
 CBCP  OUTP VSS 60f
 CBCN  OUTN VSS 60f
@@ -150,13 +158,15 @@ XME8  EMIR  VCMO ESR   VSS sg13_lv_nmos w=2u l=1u ng=1
 XMMD  EMIR  EMIR VDD   VDD sg13_lv_pmos w=2u l=2u ng=1
 * matching drain level for the sense side
 XMMS  EDUM  EDUM VDD   VDD sg13_lv_pmos w=2u l=2u ng=1
-XMMO  LOADA EMIR VDD   VDD sg13_lv_pmos w=2u l=2u ng=1
+XMMO1 LOADA EMIR VDD   VDD sg13_lv_pmos w=2u l=2u ng=1
+XMMO2 LOADA EMIR VDD   VDD sg13_lv_pmos w=2u l=2u ng=1
 
-* load replica, 3/8 of a load, fed by I0 plus the VCMO side
-XMRF  LOADA VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
-XRRC  LOADA LOADB VSS rppd w=0.5u l=115u
-XMRC  LOADB LOADA SLR VSS sg13_lv_nmos w=6u l=2u ng=3
-XMRL  SLR   LOADB VSS VSS sg13_lv_nmos w=1.8u l=4.8u ng=3
+* load replica, 3/8 of a load, fed by 2 I0 plus twice the VCMO side
+XMRF1 LOADA VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XMRF2 LOADA VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XRRC  LOADA LOADB VSS rppd w=0.5u l=57.5u
+XMRC  LOADB LOADA SLR VSS sg13_lv_nmos w=12u l=2u ng=6
+XMRL  SLR   LOADB VSS VSS sg13_lv_nmos w=3.6u l=4.8u ng=6
 
 * ----------------------------------------------------------------
 * Power-down parking

@@ -106,7 +106,8 @@ let a0_db   = db(gain_ol[0])
 let a1      = mag(gain_1[0])
 meas ac ugf_dm when dm_db=0 fall=1
 meas ac ph_dm  find dm_deg at=ugf_dm
-let pm_dm_deg  = 180 + ph_dm
+* The unwrapped phase can start a turn away, so it is taken into (-360, 0].
+let pm_dm_deg  = 180 + ph_dm - 360*ceil(ph_dm/360)
 let ugf_dm_khz = ugf_dm/1e3
 echo "pm_dm_deg = $&pm_dm_deg"
 echo "ugf_dm_khz = $&ugf_dm_khz"
@@ -125,7 +126,7 @@ let cm_deg  = 180/pi*cph(loop_cm)
 let a_cm_db = cm_db[0]
 meas ac ugf_cm when cm_db=0 fall=1
 meas ac ph_cm  find cm_deg at=ugf_cm
-let pm_cm_deg  = 180 + ph_cm
+let pm_cm_deg  = 180 + ph_cm - 360*ceil(ph_cm/360)
 let ugf_cm_khz = ugf_cm/1e3
 echo "pm_cm_deg = $&pm_cm_deg"
 echo "ugf_cm_khz = $&ugf_cm_khz"

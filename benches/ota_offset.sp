@@ -4,21 +4,16 @@ fes_ota input offset bench
 * ----------------------------------------------------------------
 
 * ----------------------------------------------------------------
-* Supplies and bench stand-ins
+* Supplies and bias
 * ----------------------------------------------------------------
 
 vdd    vdd    0 {vdd}
-vddb   vddb   0 {vdd}
 vpd    pd     0 0
-* VCMI stand-in, PTAT from 0.3 V at 27 C within 0.25 V to 0.35 V
-bvcmi  vcmi   0 v = max(0.25, min(0.35, 0.3*(temper+273.15)/300.15))
 vbrg   brg    0 {vdd/2}
 
-* bias block stand-in, PTAT I0 into unit diodes
-bibp   vbp 0    i = 1u*(temper+273.15)/300.15
-xdbp   vbp vbp vddb vddb sg13_lv_pmos w=2u l=2u ng=1
-bibn   vddb vbn i = 1u*(temper+273.15)/300.15
-xdbn   vbn vbn 0 0 sg13_lv_nmos w=1u l=2u ng=1
+* bias from fes_bias, so that its mirrors' mismatch enters the offset
+xbias  vdd 0 pd vbp vbn vcmi itst fes_bias
+ritst  itst 0 1meg
 
 * choppers held in P1
 vp1    p1  0 {vdd}
