@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml signoff/wip_%,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test signoff wake sim clean
+.PHONY: all rtl test signoff wake strobe_reset sim clean
 
 all: rtl
 
@@ -28,6 +28,11 @@ signoff: rtl
 # ---- main job at one corner: wake-up and the gain read after it ----
 wake: rtl
 	$(SIGNOFF) sim signoff/feschop.toml wake --corner $(CORNER)
+
+# ---- strobe inside the wake reset, whole IP at tt ----
+strobe_reset: rtl
+	mkdir -p build
+	$(SIGNOFF) sim signoff/feschop.toml strobe_reset --corner tt -j 1 > build/strobe_reset.log 2>&1
 
 sim: rtl
 	$(SIGNOFF) sim signoff/feschop.toml $(BENCH) --corner $(CORNER)

@@ -16,21 +16,22 @@ module fes_ctrl #(
     output logic busy
 );
 
-    typedef enum logic [2:0] {
-        WAKE   = 3'd0,
-        NORMAL = 3'd1,
-        SHORT  = 3'd2,
-        STOP   = 3'd3,
-        STEP   = 3'd4
-    } state_t;
+    // State codes 5 to 7 are unused and decode as WAKE
+    localparam logic [2:0] WAKE   = 3'd0;
+    localparam logic [2:0] NORMAL = 3'd1;
+    localparam logic [2:0] SHORT  = 3'd2;
+    localparam logic [2:0] STOP   = 3'd3;
+    localparam logic [2:0] STEP   = 3'd4;
 
     localparam int COUNT_BITS = $clog2(HOLD_PERIODS + WAKE_EDGES + 1);
 
-    state_t                state;
-    state_t                state_next;
+    logic [2:0]            state;
+    logic [2:0]            state_next;
     logic [COUNT_BITS-1:0] count;
     logic [COUNT_BITS-1:0] count_next;
-    logic [2:0]            strobe_sync;
+    logic [1:0]            strobe_sync;
+    logic                  strobe_last;
+    logic                  sample_normal;
     logic                  strobe_rise;
     logic                  rst_next;
     logic                  shrt_next;
@@ -41,12 +42,25 @@ module fes_ctrl #(
     // Strobe synchroniser and rising-edge detect
     // ------------------------------------------------------------------
     always_ff @(posedge clk or posedge pd) begin
-        if (pd) strobe_sync <= 3'b111;
-        else    strobe_sync <= {strobe_sync[1:0], tstb};
+        if (pd) strobe_sync <= 2'b11;
+        else    strobe_sync <= {strobe_sync[0], tstb};
     end
 
-    // A strobe already high at release is not an edge, so it starts nothing.
-    assign strobe_rise = strobe_sync[1] & ~strobe_sync[2];
+    // The previous sample is taken as high unless it was taken on an edge
+    // that left the state in NORMAL. A strobe that rises in the reset or a
+    // sequence is then no edge, however its samples line up with the entry
+    // to normal mode. sample_normal tags the sample now in strobe_sync[1].
+    always_ff @(posedge clk or posedge pd) begin
+        if (pd) begin
+            sample_normal <= 1'b0;
+            strobe_last   <= 1'b1;
+        end else begin
+            sample_normal <= (state == NORMAL);
+            strobe_last   <= strobe_sync[1] | ~sample_normal;
+        end
+    end
+
+    assign strobe_rise = strobe_sync[1] & ~strobe_last;
 
     // ------------------------------------------------------------------
     // Next state
@@ -55,9 +69,13 @@ module fes_ctrl #(
         state_next = state;
         count_next = count + 1'b1;
 
+        // A count past a state's last period, which no run from reset
+        // reaches, ends the state on the next edge, so the return to
+        // NORMAL is never longer than one test sequence.
+
         case (state)
             WAKE: begin
-                if (count == COUNT_BITS'(WAKE_EDGES - 1)) begin
+                if (count >= COUNT_BITS'(WAKE_EDGES - 1)) begin
                     state_next = NORMAL;
                     count_next = '0;
                 end
@@ -67,19 +85,19 @@ module fes_ctrl #(
                 if (strobe_rise) state_next = SHORT;
             end
             SHORT: begin
-                if (count == COUNT_BITS'(HOLD_PERIODS - 1)) begin
+                if (count >= COUNT_BITS'(HOLD_PERIODS - 1)) begin
                     state_next = STOP;
                     count_next = '0;
                 end
             end
             STOP: begin
-                if (count == COUNT_BITS'(HOLD_PERIODS - 1)) begin
+                if (count >= COUNT_BITS'(HOLD_PERIODS - 1)) begin
                     state_next = STEP;
                     count_next = '0;
                 end
             end
             STEP: begin
-                if (count == COUNT_BITS'(HOLD_PERIODS - 1)) begin
+                if (count >= COUNT_BITS'(HOLD_PERIODS - 1)) begin
                     state_next = WAKE;
                     count_next = '0;
                 end
