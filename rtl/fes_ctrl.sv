@@ -25,6 +25,9 @@ module fes_ctrl #(
 
     localparam int COUNT_BITS = $clog2(HOLD_PERIODS + WAKE_EDGES + 1);
 
+    // Synthesis keeps this encoding, because recoding to one-hot would drop
+    // the recovery of codes 5 to 7 that the bench shows on the RTL.
+    (* fsm_encoding = "none" *)
     logic [2:0]            state;
     logic [2:0]            state_next;
     logic [COUNT_BITS-1:0] count;
