@@ -25,8 +25,8 @@ module fes_ctrl #(
 
     localparam int COUNT_BITS = $clog2(HOLD_PERIODS + WAKE_EDGES + 1);
 
-    // Synthesis keeps this encoding, because recoding to one-hot would drop
-    // the recovery of codes 5 to 7 that the bench shows on the RTL.
+    // Keep the binary encoding through synthesis. Yosys would otherwise
+    // recode the state as one-hot and lose the return of codes 5 to 7.
     (* fsm_encoding = "none" *)
     logic [2:0]            state;
     logic [2:0]            state_next;
@@ -49,10 +49,10 @@ module fes_ctrl #(
         else    strobe_sync <= {strobe_sync[0], tstb};
     end
 
-    // The previous sample is taken as high unless it was taken on an edge
-    // that left the state in NORMAL. A strobe that rises in the reset or a
-    // sequence is then no edge, however its samples line up with the entry
-    // to normal mode. sample_normal tags the sample now in strobe_sync[1].
+    // The previous sample counts as high unless it was taken on an edge
+    // that left the state in NORMAL, so a strobe that rises during the
+    // reset or a sequence never forms an edge. sample_normal tags the
+    // sample now held in strobe_sync[1].
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
             sample_normal <= 1'b0;
