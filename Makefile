@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml signoff/wip_%,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test signoff wake sim clean
+.PHONY: all rtl test signoff wake sim rules crossings clean
 
 all: rtl
 
@@ -31,6 +31,14 @@ wake: rtl
 
 sim: rtl
 	$(SIGNOFF) sim signoff/feschop.toml $(BENCH) --corner $(CORNER)
+
+# ---- own kit-rule script on the drawn OTA ----
+rules:
+	bash benches/layout_rules.sh
+
+# ---- block benches at the range crossings, outside CI ----
+crossings:
+	$(PYTHON) crossings/run_crossings.py
 
 clean:
 	rm -rf build
