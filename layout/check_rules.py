@@ -78,8 +78,8 @@ def shapes(layout, top, layer):
 # ----------------------------------------------------------------------
 # As in the kit's deck, PWell is everything outside NWell and the PWell
 # block, N+ Activ is Activ not covered by pSD or the nSD block, and a tie
-# is Activ under pSD in PWell. The kit's LU.b only flags an N+ area that
-# no tie reaches at all, so every point is measured here instead.
+# is Activ under pSD in PWell. The kit's LU.b flags an N+ area only when
+# all of it lies beyond 20 um, so every point is measured here instead.
 def latchup_regions(layout, top):
     nwell = shapes(layout, top, NWELL)
     activ = shapes(layout, top, ACTIV)
@@ -125,6 +125,7 @@ def latchup_worst(nplus, ties, dbu):
             high = middle
         else:
             low = middle
+    # centre of what the last short reach leaves, within a step of the worst point
     far = uncovered(nplus, ties, low).bbox().center()
     return high * dbu, (far.x * dbu, far.y * dbu)
 
@@ -136,6 +137,8 @@ def latchup_worst(nplus, ties, dbu):
 # that width has none, as in the kit's deck. The space is checked on the
 # whole layer, because in a check of the layer against its own wide part
 # KLayout lets the coincident edges shield each other and nothing is found.
+# The kit's own M2.e and M2.f, run with KLayout 0.30.12, flag no 0.5 um
+# pair 0.23 um apart nor a 10.5 um pair 0.5 um apart for that reason.
 # A gap counts where one side runs along the wide part for more than the
 # run, and both of its edge pairs merge into one marker.
 def wide_violations(layout, top, rule, dbu):
