@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml signoff/wip_%,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test signoff wake strobe_reset sim clean
+.PHONY: all rtl test signoff wake strobe_reset sim rules crossings clean
 
 all: rtl
 
@@ -36,6 +36,14 @@ strobe_reset: rtl
 
 sim: rtl
 	$(SIGNOFF) sim signoff/feschop.toml $(BENCH) --corner $(CORNER)
+
+# ---- own kit-rule script on the drawn OTA ----
+rules:
+	bash benches/layout_rules.sh
+
+# ---- block benches at the range crossings, outside CI ----
+crossings:
+	$(PYTHON) crossings/run_crossings.py
 
 clean:
 	rm -rf build
