@@ -51,6 +51,21 @@ def first_rise(time, values, threshold, after):
     return first_fall(time, -values, -threshold, after)
 
 
+def nearest(time, moment):
+    return min(range(len(time)), key=lambda i: abs(time[i] - moment))
+
+
+def release_figures(time, wave, release, stop, period, half, suffix=""):
+    """Wake-up time and the read at the wake-up budget for one release."""
+    seg_time, seg_out = segment(time, wave["outd"], release - period, stop)
+    settle, _ = fesmeas.settling_time(seg_time, seg_out, release, period, SETTLE_BAND)
+    read = fesmeas.period_average(time, wave["outd"], release + WAKE_BUDGET, period)
+    reset_end = first_fall(time, wave["rst"], half, release)
+    print_figure(f"t_wake{suffix}_us", settle * 1e6)
+    print_figure(f"reset{suffix}_us", (reset_end - release) * 1e6)
+    return settle, read
+
+
 # ----------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------
@@ -68,19 +83,28 @@ def wake(folder):
     settle = {}
     reads = {}
     for phase, (release, stop) in releases.items():
-        seg_time, seg_out = segment(time, wave["outd"], release - period, stop)
-        settle[phase], _ = fesmeas.settling_time(seg_time, seg_out, release, period, SETTLE_BAND)
-        reads[phase] = fesmeas.period_average(time, wave["outd"], release + WAKE_BUDGET, period)
+        settle[phase], reads[phase] = release_figures(time, wave, release, stop, period, half,
+                                                      f"_{phase}")
         reset_end = first_fall(time, wave["rst"], half, release)
-        index = min(range(len(time)), key=lambda i: abs(time[i] - reset_end))
-        print_figure(f"t_wake_{phase}_us", settle[phase] * 1e6)
-        print_figure(f"reset_{phase}_us", (reset_end - release) * 1e6)
+        index = nearest(time, reset_end)
         print_figure(f"sum_cm_release_{phase}_mv", wave["sumcm"][index] * 1e3)
         print_figure(f"pair_vsd_release_{phase}_mv", wave["pairvsd"][index] * 1e3)
 
     print_figure("t_wake_us", fesmeas.worst(settle["a"], settle["b"]) * 1e6)
     print_figure("read_gain_db", fesmeas.gain_db(reads["a"], reads["b"],
                                                  open_circuit(params), open_circuit(params, True)))
+
+
+def wake_release(folder):
+    time, wave = fesmeas.read_wrdata(folder / "wave.dat", ["outd", "rst", "outp", "outn"])
+    params = fesmeas.read_params(folder / "params.txt", ["t_rel", "t_period", "vdd_bench"])
+    period = params["t_period"]
+    release = params["t_rel"]
+    release_figures(time, wave, release, time[-1], period, params["vdd_bench"] / 2)
+    _, outp = segment(time, wave["outp"], release + WAKE_BUDGET, time[-1])
+    _, outn = segment(time, wave["outn"], release + WAKE_BUDGET, time[-1])
+    print_figure("out_high_v", max(outp.max(), outn.max()))
+    print_figure("out_low_v", min(outp.min(), outn.min()))
 
 
 def gain(folder):
@@ -183,7 +207,7 @@ def window(folder):
     print_figure("read_gain_db", fesmeas.gain_db(second, first, vin_second, vin_first))
 
 
-BENCHES = {"wake": wake, "gain": gain, "offset": offset, "power": power,
+BENCHES = {"wake": wake, "wake_release": wake_release, "gain": gain, "offset": offset, "power": power,
            "testgain": testgain, "window": window}
 
 

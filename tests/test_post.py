@@ -119,6 +119,33 @@ def test_wake_takes_the_slower_release(tmp_path, capsys):
     assert result["read_gain_db"] == pytest.approx(20 * np.log10((read_a - read_b) / 10e-3), abs=2e-3)
 
 
+def test_wake_release_of_known_waveform(tmp_path, capsys):
+    time = np.linspace(0, 131e-6, 26201)
+    release, reset, tau = 20e-6 + 1e-9, 40e-6, 3e-6
+    outd = 0.5 * settle(time, reset, tau) + chopped(time, 0.05)
+    rst = np.where(time < reset, VDD, 0.0)
+    outp = 0.6 + outd / 2
+    outn = 0.6 - outd / 2
+    write_run(tmp_path, time, [outd, rst, outp, outn],
+              {"t_rel": release, "t_period": PERIOD, "vdd_bench": VDD})
+    assert post.main(["post.py", "wake_release", str(tmp_path)]) == 0
+    result = figures(capsys)
+    tau_settle = tau * np.log(tau * (np.exp(PERIOD / tau) - 1) / (PERIOD * 0.01))
+    assert result["t_wake_us"] == pytest.approx((reset - release + tau_settle) * 1e6, abs=0.3)
+    assert result["reset_us"] == pytest.approx(20.0, abs=0.05)
+    assert result["out_high_v"] == pytest.approx(0.6 + 0.275, abs=1e-3)
+    assert result["out_low_v"] == pytest.approx(0.6 - 0.275, abs=1e-3)
+
+
+def test_wake_release_that_never_settles_fails(tmp_path):
+    time = np.linspace(0, 131e-6, 26201)
+    outd = 0.5 * settle(time, 40e-6, 3e-6) + 1e3 * time
+    rst = np.where(time < 40e-6, VDD, 0.0)
+    write_run(tmp_path, time, [outd, rst, outd, outd],
+              {"t_rel": 20e-6, "t_period": PERIOD, "vdd_bench": VDD})
+    assert post.main(["post.py", "wake_release", str(tmp_path)]) == 1
+
+
 def test_testgain_of_known_sequence(tmp_path, capsys):
     time = np.linspace(0, 260e-6, 52001)
     strobe, start, hold = 102e-6, 130e-6, 40e-6
