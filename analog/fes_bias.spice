@@ -109,16 +109,18 @@ XMN8  VCMI VBN VSS VSS sg13_lv_nmos w=1.5u l=2u ng=1
 * ----------------------------------------------------------------
 * test copy, I0/4
 * ----------------------------------------------------------------
-* A unit copy of I0 is split four ways by unit devices with their gates at
-* VSS, and one quarter goes to ITST. A stack of four units read 2 % low at
-* ss_cold, because its inner devices run at almost no drain voltage, where
-* the halo pockets at both of their ends raise the threshold. The splitter
-* also holds the copy's drain near 0.5 V, close to the diode T4.
-XMT0  ITS  VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
-XMT1  ITST VSS ITS VDD sg13_lv_pmos w=2u l=2u ng=1
-XMT2  VSS  VSS ITS VDD sg13_lv_pmos w=2u l=2u ng=1
-XMT3  VSS  VSS ITS VDD sg13_lv_pmos w=2u l=2u ng=1
-XMT4  VSS  VSS ITS VDD sg13_lv_pmos w=2u l=2u ng=1
+* A unit copy of I0 is split four ways by matched devices with their gates
+* at VSS, and one quarter goes to ITST. A stack of four units read 2 % low
+* at ss_cold, because its inner devices run at almost no drain voltage,
+* where the halo pockets at both of their ends raise the threshold. The
+* splitters are narrow and long so that their source sits near 0.6 V: the
+* copy then sees a drain voltage close to the diode T4's, and the ITST
+* quarter stays saturated under 0.3 V of tester load at 85 C.
+XMT0  ITS  VBP VDD VDD sg13_lv_pmos w=2u   l=2u ng=1
+XMT1  ITST VSS ITS VDD sg13_lv_pmos w=0.5u l=4u ng=1
+XMT2  VSS  VSS ITS VDD sg13_lv_pmos w=0.5u l=4u ng=1
+XMT3  VSS  VSS ITS VDD sg13_lv_pmos w=0.5u l=4u ng=1
+XMT4  VSS  VSS ITS VDD sg13_lv_pmos w=0.5u l=4u ng=1
 
 * ----------------------------------------------------------------
 * power-down clamps
