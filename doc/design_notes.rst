@@ -49,11 +49,23 @@ worst start time is 2.47 us at ss_cold (bench startup).
 1.5 Test copy low at ss_cold
 ---------------------------
 
-The bias test current reads 0.979 of I0/4 at ss_cold into the tester's
-load, against 0.98 to 1.02 (bench bias_op). It is 0.996 at tt and 1.008 at
-ff_hot. The copy is four stacked unit PMOS, which fall behind the unit
-mirror at cold, while a single unit copy stays within 0.1 % of I0. The
-cause inside the stack is not isolated yet and the row stays open.
+The bias test current read 0.979 of I0/4 at ss_cold (bench bias_op) when
+the copy was four unit PMOS in series. In a scratch DC run at ss_cold the
+stack carried 0.980 of a quarter of the diode's current, while one unit at
+the stack's drain voltage carried 1.018 times it. The inner devices of the
+stack run with almost no drain voltage, where the halo pockets at both of
+their ends raise the threshold, so the stack is weaker than one device of
+four times the length. The copy is now one unit device whose current is
+split four ways by matched devices with their gates at VSS, and one
+quarter goes to ITST.
+
+A first splitter of unit devices read 0.985 to 0.995 at the locked corners
+but 0.969 at the crossing of fast MOS, 85 C and 1.08 V (``make
+crossings``), because the ITST quarter kept only 0.13 V across itself and
+left saturation under the tester's load. The splitters are now 0.5 um by
+4 um, which lifts their common source near 0.6 V. The ratio reads 0.988 to
+1.000 at the locked corners and 0.988 to 1.012 at the crossings (bench
+bias_op, schematic).
 
 1.6 Measure names
 -----------------
@@ -93,6 +105,64 @@ output dips and recovers with the loop's time constant. This costs about
 1 % of gain at tt (the scratch run with a near-ideal source) and has no fix
 in this cut. The closed-loop gain budget
 carries it.
+
+2.3 Noise sizing
+----------------
+
+The stretch noise row of 25 nV/rtHz was missed at ss_hot (29.1) and ff_hot
+(25.4) with 8 uA of the IP's 25 uA in the input pair. The tail went to 16
+unit devices, the pair to 600 um with its neutralisation to 400 um (the
+same inversion coefficient and the same share of gate-drain charge), and
+the loads to twice their width at the same length, so the first stage's
+levels did not move. The noise reads 19.9 nV/rtHz at tt, 18.6 at ss_cold,
+23.4 at ss_hot and 20.9 at ff_hot, and the IP draws 35.6 uA (42.7 uW) at
+tt (benches noise and power, schematic). The noise efficiency factor
+vn sqrt(Itot / (UT 4kT)) at tt is 5.7 with the current of the whole IP.
+
+2.4 Common-mode margin after the noise sizing
+---------------------------------------------
+
+With the loads doubled, the common-mode loop's gain at crossover doubled,
+and the replica's gate node LOADA, which now drives twice the gate area,
+moved its pole down. The CM margin fell to 36.2 degrees at ff_hot (bench
+stab, schematic). Twice the error amplifier's degeneration left 41.3
+degrees, and a doubled replica with its feed doubled as well gave 46.4.
+The Miller capacitors were then doubled to 56.6 um square, which restores
+the first cut's gm1/Cc and differential bandwidth and lowers the CM
+crossover, and the degeneration went back to 288 um. The replica stays
+doubled (six fingers fed by 2 I0 and twice the error current), which keeps
+the LOADA pole where it was. The margins are 62.0 degrees (CM) and 89.9
+degrees (differential) at ff_hot (bench stab, schematic).
+
+2.5 Output step at each chopper edge
+------------------------------------
+
+At every chopper edge the differential output steps by about 60 mV with a
+5 mV input (61 mV at tt, 62 mV at ss_hot, 58 mV at ff_hot, peaking 70 to
+92 ns after the edge) and recovers with the loop's time constant, so it
+has not settled at the end of a half period. Over whole periods the output
+averages 1.22 % (tt), 1.44 % (ss_hot) and 1.23 % (ff_hot) below its level
+just before an edge. These figures come from a scratch analysis of the
+gain bench's waveform (positive half, 90 us to 120 us, schematic). The
+cause is that of note 2.2: CHfb moves the feedback charge at once, while
+the input capacitors recharge through the bridge and CHin within several
+tens of ns, and the summing nodes carry the difference for that time. A
+model of the closed-loop gain must carry this loss as a fraction of each
+half period.
+
+2.6 CMFB fault of the review not caught
+---------------------------------------
+
+The planted fault of design review DR-2 shortens the error amplifier's
+degeneration resistors to a quarter, which raises the CM loop gain. On
+the resized OTA it leaves the CM margin at 61.0 degrees at ff_hot, and
+even shorted degeneration reads 65.1 degrees (bench stab, schematic,
+scratch copies of fes_ota). The loop's phase between 250 kHz and 700 kHz
+is set by the Miller network and by the pole of the replica's resistor
+RRC against the gate area of the lower loads, so the error amplifier's
+gain moves the crossover along a flat phase. The planted CMFB fault is
+therefore RRC at four times its length, which reads 39.0 degrees at
+ff_hot (twice its length reads 52.0).
 
 3. Benches
 ==========
@@ -166,3 +236,42 @@ crossover is now taken into (-360, 0] before the margin is formed, which
 reads 88.9 degrees there. This assumes that the loop phase at crossover
 lies within one turn below zero, which holds for both loops at every
 corner run here.
+
+3.9 Phase margin a turn off in ota_loop
+---------------------------------------
+
+The ota_loop bench formed its margins without the phase wrap of note 3.8
+and read 451.5 degrees at ss_cold. It now takes the phase at crossover into
+(-360, 0] as the stab bench does.
+
+4. Sequencer
+============
+
+4.1 Strobe inside the wake reset started a test sequence
+--------------------------------------------------------
+
+The synchroniser kept sampling TSTB during the wake reset, and the edge
+detector compared its samples as soon as normal mode began. A strobe that
+rose in the last two periods of a reset, or of the reset that closes a
+test sequence, left a low-then-high pair that was taken as a new edge.
+With PD released 1 ns before a CLK edge and TSTB rising 5 us later, BUSY
+rose 30 us after the release and the output read at 50 us was 1.8 mV
+(bench strobe_reset, tt, schematic, sequencer before the fix). The logic
+bench missed it because its reference model repeated the same detector.
+The previous sample now counts as high unless it was taken on an edge that
+left the sequencer in normal mode. The same run now reads busy_rises 0,
+490.7 mV and 39.84 dB (``make strobe_reset``, tt, schematic, first-cut
+OTA). The bench's reference model now follows the operating rules of the
+README event by event, and places strobes 1 ns and half a period either
+side of each edge of both reset lengths, and at ten points of a sequence.
+
+4.2 Return to normal mode from any state
+----------------------------------------
+
+The state counts were compared for equality, so a count past a state's
+last period first wrapped through all eight values. In a scratch run of
+the state bench on the sequencer with equality compares, SHORT with count
+4 took 18 periods to reach normal mode with PD low. The compares are now
+"at least", which bounds the return at 14 periods (logic bench, RTL).
+Yosys recoded the state register as one-hot, which loses the return of
+codes 5 to 7, so the register keeps its binary encoding through synthesis.
