@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml signoff/wip_%,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test signoff wake sim clean
+.PHONY: all rtl layout layout-png test signoff wake sim clean
 
 all: rtl
 
@@ -17,12 +17,24 @@ build/rtl/fes_ctrl: rtl/fes_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# ---- drawn OTA core ----
+PYTHON_EXE ?= $(PYTHON)
+
+# The script takes a second, so it runs every time and a patched copy
+# never keeps a stale GDS.
+layout:
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/fes_ota.py build/layout/fes_ota.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/fes_ota.gds doc/fes_ota_layout.png
+
 # ---- project tests ----
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # ---- sign-off, every configuration ----
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 # ---- main job at one corner: wake-up and the gain read after it ----

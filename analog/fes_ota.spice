@@ -82,9 +82,6 @@ XRZP  G2P ZP VSS rppd w=0.5u l=192u
 XRZN  G2N ZN VSS rppd w=0.5u l=192u
 XCCP  ZP OUTP cap_cmim w=40u l=40u
 XCCN  ZN OUTN cap_cmim w=40u l=40u
-* bottom-plate wire load of each Miller capacitor, estimate
-CBCP  OUTP VSS 60f
-CBCN  OUTN VSS 60f
 
 * ----------------------------------------------------------------
 * CMFB
