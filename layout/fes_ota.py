@@ -304,10 +304,12 @@ y_ntap = y
 rect("NWell", -pm_half - 0.3, y_pwell, pm_half + 0.3, y_ntap + 1.3)
 tap("ntap1", -pm_half, y_ntap, pm_half, "VDD")
 
-# substrate ties between the NMOS rows and around the pair
+# substrate ring round the NMOS rows, with a strip between rows
 for y_tie, _, _ in rows:
     tap("ptap1", -tie_half, y_tie, tie_half, "VSS")
 tap("ptap1", -tie_half, y_top_tie, tie_half, "VSS")
+for x in (-tie_half - 1.0, tie_half):
+    place("ptap1", x, 0.0, w="1.00u", l=f"{y_top_tie + 1.0:.2f}u")
 
 # ----------------------------------------------------------------------
 # Resistor array, every resistor a U of two stripes

@@ -26,11 +26,10 @@ keep = {"Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal5", "TopMetal1",
 it = view.begin_layers()
 while not it.at_end():
     node = it.current().dup()
-    name = node.source_name if hasattr(node, "source_name") else ""
     node.visible = node.name.split(".")[0] in keep and (".drawing" in node.name or "." not in node.name)
     view.set_layer_properties(it, node)
     it.next()
 
-box = view.box()
+box = view.active_cellview().cell.dbbox()
 height = int(width * box.height() / box.width())
-view.save_image(png, width, height)
+view.save_image_with_options(png, width, height, 0, 0, 0, box.enlarged(2.0, 2.0), False)
