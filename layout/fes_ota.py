@@ -82,10 +82,16 @@ def place(name, x, y, **params):
 # ----------------------------------------------------------------------
 # Every row has its own Metal2 straps, one a net, in a band below it
 # (sources, drains, resistor ends) and a band above it (gates). A Metal3
-# column a net joins the straps of that net in every row it reaches.
+# column joins the straps of its net in every row, and the ties and MIM
+# plates hooked to it. Columns of the P side sit at negative x.
 STRAP_PITCH = 0.8
 straps = []     # [net, y, xmin, xmax]
-hooks = {}      # net -> [(y, low metal)]
+hooks = {}      # net -> [(y, metal)]
+COLUMNS = {"CMS": [0], "INP": [-1], "INN": [1], "D1P": [-2], "D1N": [2], "G2P": [-3], "G2N": [3],
+           "SLP": [-4], "SLN": [4], "EDUM": [-5], "EMIR": [5], "ESS": [-6], "ESR": [6],
+           "TAIL": [-7], "ETAIL": [7], "LOADA": [-8], "LOADB": [8], "VCMO": [-9], "VTOP": [9],
+           "PD": [-10], "VDD": [-11, 11], "VSS": [-12, 12], "SENP": [-14], "SENN": [14],
+           "ZP": [-16], "ZN": [16], "OUTP": [-20], "OUTN": [20]}
 
 
 class Band:
@@ -126,8 +132,8 @@ def unit_width(u):
     return u["ng"] * (u["l"] + 0.38) + 0.3
 
 
-def mos_row(y, units, gap=0.6):
-    """A row of MOS PCells with its source/drain band below and gate band above."""
+def mos_row(y_base, units, gap=0.6):
+    """A row of MOS PCells over its source/drain band, under its gate band."""
     sd_nets, gate_nets = [], []
     for u in units:
         for net in (u["s"], u["d"]):
@@ -135,6 +141,7 @@ def mos_row(y, units, gap=0.6):
                 sd_nets.append(net)
         if u["g"] not in gate_nets:
             gate_nets.append(u["g"])
+    y = y_base + 1.0 + len(sd_nets) * STRAP_PITCH
     below = Band(sd_nets, y - 0.8, -STRAP_PITCH)
     height = max(u["w"] / u["ng"] for u in units)
     above = Band(gate_nets, y + height + 1.1, STRAP_PITCH)
@@ -162,7 +169,7 @@ def mos_row(y, units, gap=0.6):
         rect("Metal1", xs - 0.13, y + finger + 0.21, xs + 0.13, stub)
         stack(xs, stub, "Metal1", "Metal2")
         above.reach(u["g"], xs)
-    return below, above, total, height
+    return y + height + 1.1 + len(gate_nets) * STRAP_PITCH, total
 
 
 def mos(kind, w, l, ng, g, s, d):
@@ -178,12 +185,8 @@ def pmos(*args):
 
 
 def mirrored(left):
-    """Left half, then its mirror image with P and N names exchanged."""
-    swap = {"D1P": "D1N", "D1N": "D1P", "G2P": "G2N", "G2N": "G2P", "OUTP": "OUTN",
-            "OUTN": "OUTP", "SLP": "SLN", "SLN": "SLP", "INP": "INN", "INN": "INP"}
-    right = [dict(u, g=swap.get(u["g"], u["g"]), s=swap.get(u["s"], u["s"]),
-                  d=swap.get(u["d"], u["d"])) for u in reversed(left)]
-    return left + right
+    """Left half and its mirror image, so each device's centroid is on the axis."""
+    return left + left[::-1]
 
 
 def interleave(counts):
@@ -216,6 +219,8 @@ pair_units = {
     "D": pmos(PAIR_FINGER_W, PAIR_L, 1, "INN", "D1P", "D1P"),
     "X": pmos(PAIR_FINGER_W, PAIR_L, 1, "VDD", "VDD", "VDD"),
 }
+# The second row is the first turned end for end, so each device of the
+# pair is point-symmetric about the block centre. A dummy ends each row.
 pair_first = ["X"] + interleave(pair_counts) + ["X"]
 pair_second = list(reversed(pair_first))
 
@@ -244,12 +249,12 @@ cmfb = ([nmos(1.8, 4.8, 3, "LOADB", "VSS", "SLR")] + switch_left
         + [nmos(0.3, 0.13, 1, "PD", "VSS", "LOADA")]
         + switch_right + [nmos(6.0, 2.0, 3, "LOADA", "SLR", "LOADB")])
 
-unit_p = {"P": pmos(2.0, 2.0, 1, "VBP", "VDD", "OUTP"), "N": pmos(2.0, 2.0, 1, "VBP", "VDD", "OUTN")}
-sources = [unit_p["P" if (SOURCE_UNITS - k) % 2 == 0 else "N"] for k in range(SOURCE_UNITS)]
+# sources alternate P N P N outwards from the tail on both sides
+sources = [pmos(2.0, 2.0, 1, "VBP", "VDD", "OUTP" if (SOURCE_UNITS - k) % 2 == 0 else "OUTN")
+           for k in range(SOURCE_UNITS)]
 pmos_row = ([pmos(0.3, 0.13, 1, "P2B", "D1N", "G2P"), pmos(0.3, 0.13, 1, "P1B", "D1P", "G2P"),
              pmos(2.0, 2.0, 1, "EDUM", "VDD", "EDUM"), pmos(2.0, 2.0, 1, "EMIR", "VDD", "EMIR")]
-            + sources + [pmos(2.0, 2.0, 1, "VBP", "VDD", "TAIL")] * TAIL_UNITS
-            + [unit_p["N" if u is unit_p["P"] else "P"] for u in reversed(sources)]
+            + mirrored(sources + [pmos(2.0, 2.0, 1, "VBP", "VDD", "TAIL")] * (TAIL_UNITS // 2))
             + [pmos(2.0, 2.0, 1, "EMIR", "VDD", "LOADA"), pmos(2.0, 2.0, 1, "VBP", "VDD", "LOADA"),
                pmos(0.3, 0.13, 1, "P1B", "D1N", "G2N"), pmos(0.3, 0.13, 1, "P2B", "D1P", "G2N"),
                pmos(1.0, 0.13, 1, "PD", "VDD", "VTOP")])
@@ -257,32 +262,20 @@ pmos_row = ([pmos(0.3, 0.13, 1, "P2B", "D1N", "G2P"), pmos(0.3, 0.13, 1, "P1B", 
 # ----------------------------------------------------------------------
 # Floor plan, bottom to top
 # ----------------------------------------------------------------------
-widths = []
-y = 0.0
-rows = []
+# NMOS rows, each over a substrate strip
+y, widths, ties = 0.0, [], []
 for units in (loads, second, cmfb):
-    n_sd = len({n for u in units for n in (u["s"], u["d"])})
-    n_gate = len({u["g"] for u in units})
-    y_tie = y
-    y += 1.0 + 1.0 + n_sd * STRAP_PITCH
-    below, above, total, height = mos_row(y, units)
+    ties.append(y)
+    y, total = mos_row(y + 1.0, units)
     widths.append(total)
-    rows.append((y_tie, below, above))
-    y += height + 1.1 + n_gate * STRAP_PITCH
 y_top_tie = y + 0.6
 tie_half = max(widths) / 2 + 2.0
 
 # pair, two rows in its own well and ring
 y_ring = y_top_tie + 1.0 + 2.0
-pair_bands = []
-y = y_ring + 1.0 + 1.0
+y = y_ring + 2.0
 for order in (pair_first, pair_second):
-    units = [pair_units[k] for k in order]
-    y += 1.0 + 4 * STRAP_PITCH
-    below, above, total, height = mos_row(y, units, gap=0.5)
-    pair_bands += [below, above]
-    widths.append(total)
-    y += height + 1.1 + 3 * STRAP_PITCH
+    y, total = mos_row(y, [pair_units[k] for k in order], gap=0.5)
 pair_half = total / 2 + 1.5
 y_ring_top = y + 0.5
 rect("NWell", -pair_half - 1.3, y_ring - 0.3, pair_half + 1.3, y_ring_top + 1.3)
@@ -294,26 +287,24 @@ for x in (-pair_half - 1.0, pair_half):
 
 # PMOS row in a well of its own
 y_pwell = y_ring_top + 1.0 + 2.0
-n_sd = len({n for u in pmos_row for n in (u["s"], u["d"])})
-n_gate = len({u["g"] for u in pmos_row})
-y = y_pwell + 1.0 + n_sd * STRAP_PITCH
-pbelow, pabove, ptotal, pheight = mos_row(y, pmos_row)
-y += pheight + 1.1 + n_gate * STRAP_PITCH
-pm_half = ptotal / 2 + 1.0
-y_ntap = y
+y_ntap, total = mos_row(y_pwell, pmos_row)
+pm_half = total / 2 + 1.0
 rect("NWell", -pm_half - 0.3, y_pwell, pm_half + 0.3, y_ntap + 1.3)
 tap("ntap1", -pm_half, y_ntap, pm_half, "VDD")
 
 # substrate ring round the NMOS rows, with a strip between rows
-for y_tie, _, _ in rows:
+for y_tie in ties:
     tap("ptap1", -tie_half, y_tie, tie_half, "VSS")
 tap("ptap1", -tie_half, y_top_tie, tie_half, "VSS")
 for x in (-tie_half - 1.0, tie_half):
     place("ptap1", x, 0.0, w="1.00u", l=f"{y_top_tie + 1.0:.2f}u")
 
 # ----------------------------------------------------------------------
-# Resistor array, every resistor a U of two stripes
+# Resistor array
 # ----------------------------------------------------------------------
+# Every resistor is two straight stripes of half its length joined at
+# the top, so both ends reach the strap band and no PCell bend is drawn.
+# LVS merges the series halves, and the extraction keeps the drawn length.
 R_PITCH = 1.4
 
 
@@ -351,13 +342,6 @@ for k, stripe in enumerate(array):
 # ----------------------------------------------------------------------
 # MIM capacitors over the array
 # ----------------------------------------------------------------------
-COLUMNS = {"CMS": [0], "INP": [-1], "INN": [1], "D1P": [-2], "D1N": [2], "G2P": [-3], "G2N": [3],
-           "SLP": [-4], "SLN": [4], "EDUM": [-5], "EMIR": [5], "ESS": [-6], "ESR": [6],
-           "TAIL": [-7], "ETAIL": [7], "LOADA": [-8], "LOADB": [8], "VCMO": [-9], "VTOP": [9],
-           "PD": [-10], "VDD": [-11, 11], "VSS": [-12, 12], "SENP": [-14], "SENN": [14],
-           "ZP": [-16], "ZN": [16], "OUTP": [-20], "OUTN": [20]}
-
-
 def mim(x0, y0, size, top_net, bottom_net, bottom_hook=True):
     place("cmim", x0, y0, w=f"{size:.2f}u", l=f"{size:.2f}u")
     xt = COLUMNS[top_net][0]
