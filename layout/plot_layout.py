@@ -7,7 +7,7 @@ import sys
 import pya
 
 gds, png = sys.argv[1], sys.argv[2]
-width = int(sys.argv[3]) if len(sys.argv) > 3 else 900
+width = int(sys.argv[3]) if len(sys.argv) > 3 else 600
 lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                    "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
@@ -18,7 +18,7 @@ view.max_hier()
 view.zoom_fit()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
+view.set_config("text-visible", "false")
 
 # hide markers and text layers that only clutter a whole-cell view
 keep = {"Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal5", "TopMetal1",
