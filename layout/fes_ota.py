@@ -317,16 +317,19 @@ def string(first, last, count, piece):
     return stripes
 
 
-array = (string("ZP", "G2P", 1, 96.0) + string("ESS", "ETAIL", 1, 144.0)
+# a dummy U on VSS at each end of the array
+array = (string("VSS", "VSS", 1, 192.0)
+         + string("ZP", "G2P", 1, 96.0) + string("ESS", "ETAIL", 1, 144.0)
          + string("SENP", "CMS", 10, 192.0) + string("VTOP", "VCMO", 5, 192.0)
          + string("LOADA", "LOADB", 1, 57.5) + string("VCMO", "VSS", 5, 192.0)
          + string("CMS", "SENN", 10, 192.0) + string("ETAIL", "ESR", 1, 144.0)
-         + string("G2N", "ZN", 1, 96.0))
+         + string("G2N", "ZN", 1, 96.0) + string("VSS", "VSS", 1, 192.0))
 array_nets = []
 for stripe in array:
     if stripe["bottom"] and stripe["bottom"] not in array_nets:
         array_nets.append(stripe["bottom"])
-y_array = y_ntap + 1.0 + 1.4 + len(array_nets) * STRAP_PITCH + 1.0
+y_sub = y_ntap + 2.5
+y_array = y_sub + 1.0 + 1.4 + len(array_nets) * STRAP_PITCH + 1.0
 rband = Band(array_nets, y_array - 1.4, -STRAP_PITCH)
 x_array = -len(array) * R_PITCH / 2
 for k, stripe in enumerate(array):
@@ -338,6 +341,14 @@ for k, stripe in enumerate(array):
         rect("Metal1", x + 0.02, y_array - 0.43, x + R_PITCH + 0.48, y_array - 0.13)
     if stripe["bottom"]:
         rband.drop(stripe["bottom"], x + 0.25, y_array - 0.13, width=0.26)
+
+# substrate ring round the array
+x_ring = -x_array + 2.0
+y_ring_end = y_array + max(stripe["l"] for stripe in array) + 2.0
+tap("ptap1", -x_ring, y_sub, x_ring, "VSS")
+place("ptap1", -x_ring, y_ring_end, w=f"{2 * x_ring:.2f}u", l="1.00u")
+for x in (-x_ring - 1.0, x_ring):
+    place("ptap1", x, y_sub, w="1.00u", l=f"{y_ring_end - y_sub + 1.0:.2f}u")
 
 # ----------------------------------------------------------------------
 # MIM capacitors over the array
