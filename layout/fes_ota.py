@@ -94,6 +94,11 @@ COLUMNS = {"CMS": [0], "INP": [-1], "INN": [1], "D1P": [-2], "D1N": [2], "G2P": 
            "ZP": [-16], "ZN": [16], "OUTP": [-20], "OUTN": [20]}
 
 
+def extend(strap, x):
+    strap[2] = x if strap[2] is None else min(strap[2], x)
+    strap[3] = x if strap[3] is None else max(strap[3], x)
+
+
 class Band:
     def __init__(self, nets, y_first, step):
         self.y = {net: y_first + step * k for k, net in enumerate(nets)}
@@ -103,9 +108,7 @@ class Band:
             straps.append([net, y, None, None])
 
     def reach(self, net, x):
-        strap = straps[self.index[net]]
-        strap[2] = x if strap[2] is None else min(strap[2], x)
-        strap[3] = x if strap[3] is None else max(strap[3], x)
+        extend(straps[self.index[net]], x)
 
     def drop(self, net, x, y_from, width=0.16):
         """Metal1 from a terminal at y_from to its strap, with a via."""
@@ -204,7 +207,6 @@ def tap(kind, x1, y, x2, net, width=1.0):
     """Substrate or well tie strip, joined to its net's columns."""
     place(kind, x1, y, w=f"{x2 - x1:.2f}u", l=f"{width:.2f}u")
     hooks.setdefault(net, []).append((y + width / 2, "Metal1"))
-    return y + width
 
 
 # ----------------------------------------------------------------------
@@ -354,6 +356,7 @@ for x in (-x_ring - 1.0, x_ring):
 # MIM capacitors over the array
 # ----------------------------------------------------------------------
 def mim(x0, y0, size, top_net, bottom_net, bottom_hook=True):
+    """MIM with its top plate, and optionally its bottom plate, led down to a column."""
     place("cmim", x0, y0, w=f"{size:.2f}u", l=f"{size:.2f}u")
     xt = COLUMNS[top_net][0]
     hooks.setdefault(top_net, []).append((y0 - 4.0, "TopMetal1"))
@@ -370,6 +373,7 @@ mim(7.0, y_cc, 40.0, "ZN", "OUTN")
 y_cs = y_cc + 48.0
 mim(-20.0, y_cs, 11.5, "SENP", "CMS", bottom_hook=False)
 mim(8.5, y_cs, 11.5, "SENN", "CMS", bottom_hook=False)
+# both sense bottom plates on one Metal5 bar over the CMS column
 hooks.setdefault("CMS", []).append((y_cs + 3.0, "Metal5"))
 rect("Metal5", -8.5, y_cs + 2.5, 8.5, y_cs + 3.5)
 
@@ -377,20 +381,18 @@ rect("Metal5", -8.5, y_cs + 2.5, 8.5, y_cs + 3.5)
 # Columns, strap ends and ports
 # ----------------------------------------------------------------------
 for net, xs in COLUMNS.items():
+    own = [strap for strap in straps if strap[0] == net]
+    ends = [strap[1] for strap in own] + [y for y, _ in hooks.get(net, [])]
     for x in xs:
-        ys = [strap[1] for strap in straps if strap[0] == net]
-        for strap in straps:
-            if strap[0] == net:
-                strap[2] = x if strap[2] is None else min(strap[2], x)
-                strap[3] = x if strap[3] is None else max(strap[3], x)
-                stack(x, strap[1], "Metal2", "Metal3")
+        for strap in own:
+            extend(strap, x)
+            stack(x, strap[1], "Metal2", "Metal3")
         for y_hook, metal in hooks.get(net, []):
-            ys.append(y_hook)
             if metal == "Metal1":
                 stack(x, y_hook, "Metal1", "Metal3")
             else:
                 stack(x, y_hook, "Metal3", metal)
-        rect("Metal3", x - 0.15, min(ys) - 0.145, x + 0.15, max(ys) + 0.145)
+        rect("Metal3", x - 0.15, min(ends) - 0.145, x + 0.15, max(ends) + 0.145)
 
 for net, y, x1, x2 in straps:
     rect("Metal2", x1 - 0.3, y - 0.2, x2 + 0.3, y + 0.2)
