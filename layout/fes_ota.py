@@ -135,7 +135,18 @@ def unit_width(u):
     return u["ng"] * (u["l"] + 0.38) + 0.3
 
 
-def mos_row(y_base, units, gap=0.6):
+PAIRS = {"D1P": "D1N", "G2P": "G2N", "OUTP": "OUTN", "SLP": "SLN", "INP": "INN",
+         "ESS": "ESR", "EDUM": "EMIR"}
+
+
+def symmetric(nets):
+    """Band order with each pair's straps at equal distances from the middle."""
+    first = [net for net in nets if PAIRS.get(net) in nets]
+    second = [PAIRS[net] for net in reversed(first)]
+    return first + [net for net in nets if net not in first + second] + second
+
+
+def mos_row(y_base, units, gap=0.6, order=symmetric):
     """A row of MOS PCells over its source/drain band, under its gate band."""
     sd_nets, gate_nets = [], []
     for u in units:
@@ -144,6 +155,7 @@ def mos_row(y_base, units, gap=0.6):
                 sd_nets.append(net)
         if u["g"] not in gate_nets:
             gate_nets.append(u["g"])
+    sd_nets, gate_nets = order(sd_nets), order(gate_nets)
     y = y_base + 1.0 + len(sd_nets) * STRAP_PITCH
     below = Band(sd_nets, y - 0.8, -STRAP_PITCH)
     height = max(u["w"] / u["ng"] for u in units)
@@ -277,7 +289,7 @@ tie_half = max(widths) / 2 + 2.0
 y_ring = y_top_tie + 1.0 + 2.0
 y = y_ring + 2.0
 for order in (pair_first, pair_second):
-    y, total = mos_row(y, [pair_units[k] for k in order], gap=0.5)
+    y, total = mos_row(y, [pair_units[k] for k in order], gap=0.5, order=list)
 pair_half = total / 2 + 1.5
 y_ring_top = y + 0.5
 rect("NWell", -pair_half - 1.3, y_ring - 0.3, pair_half + 1.3, y_ring_top + 1.3)
