@@ -90,9 +90,6 @@ XRZP  G2P ZP VSS rppd w=0.5u l=192u
 XRZN  G2N ZN VSS rppd w=0.5u l=192u
 XCCP  ZP OUTP cap_cmim w=56.6u l=56.6u
 XCCN  ZN OUTN cap_cmim w=56.6u l=56.6u
-* bottom-plate wire load of each Miller capacitor, estimate
-CBCP  OUTP VSS 60f
-CBCN  OUTN VSS 60f
 
 * ----------------------------------------------------------------
 * CMFB
