@@ -13,9 +13,9 @@ import sg13g2_pycell_lib   # noqa: E402,F401  registers SG13_dev
 # ----------------------------------------------------------------------
 # Sizing that a noise pass may change
 # ----------------------------------------------------------------------
-TAIL_UNITS    = 8      # 2u/2u PMOS, one I0 each
-PAIR_FINGERS  = 30     # 10 um fingers of XM1, and of XM2
-NEUT_FINGERS  = 20     # 10 um fingers of XMNP, and of XMNN
+TAIL_UNITS    = 16     # 2u/2u PMOS, one I0 each
+PAIR_FINGERS  = 60     # 10 um fingers of XM1, and of XM2
+NEUT_FINGERS  = 40     # 10 um fingers of XMNP, and of XMNN
 PAIR_FINGER_W = 10.0
 PAIR_L        = 1.0
 SOURCE_UNITS  = 4      # 2u/2u PMOS on each output
@@ -238,12 +238,14 @@ pair_units = {
 pair_first = ["X"] + interleave(pair_counts) + ["X"]
 pair_second = list(reversed(pair_first))
 
-loads = mirrored([nmos(2.4, 4.8, 4, "LOADB", "VSS", "SLP"),
-                  nmos(2.4, 4.8, 4, "LOADB", "VSS", "SLN")])
+load_p = nmos(2.4, 4.8, 4, "LOADB", "VSS", "SLP")
+load_n = nmos(2.4, 4.8, 4, "LOADB", "VSS", "SLN")
+loads = mirrored([load_p, load_n, load_n, load_p])
 
 m3_half = [nmos(M3_W / M3_PIECES, M3_L, 1, "G2P", "VSS", "OUTP") for _ in range(M3_PIECES // 2)]
-second = mirrored(m3_half + [nmos(8.0, 2.0, 4, "LOADA", "SLP", "D1P"),
-                             nmos(8.0, 2.0, 4, "LOADA", "SLN", "D1N")]
+cascode_p = nmos(8.0, 2.0, 4, "LOADA", "SLP", "D1P")
+cascode_n = nmos(8.0, 2.0, 4, "LOADA", "SLN", "D1N")
+second = mirrored(m3_half + [cascode_p, cascode_n, cascode_n, cascode_p]
                   + [nmos(M3_W / M3_PIECES, M3_L, 1, "G2N", "VSS", "OUTN")
                      for _ in range(M3_PIECES // 2)])
 
@@ -257,19 +259,23 @@ switch_right = [nmos(0.3, 0.13, 1, "P1", "D1N", "G2N"),
                 nmos(0.3, 0.13, 1, "P2", "D1P", "G2N"),
                 nmos(0.3, 0.13, 1, "PD", "VSS", "G2N"),
                 nmos(0.3, 0.13, 1, "PD", "VSS", "OUTN")]
-cmfb = ([nmos(1.8, 4.8, 3, "LOADB", "VSS", "SLR")] + switch_left
+replica_lower = nmos(1.8, 4.8, 3, "LOADB", "VSS", "SLR")
+replica_upper = nmos(6.0, 2.0, 3, "LOADA", "SLR", "LOADB")
+cmfb = ([replica_lower, replica_upper] + switch_left
         + [nmos(1.0, 2.0, 1, "VBN", "VSS", "ETAIL")]
         + [error_cms, error_ref, error_ref, error_cms, error_cms, error_ref, error_ref, error_cms]
         + [nmos(0.3, 0.13, 1, "PD", "VSS", "LOADA")]
-        + switch_right + [nmos(6.0, 2.0, 3, "LOADA", "SLR", "LOADB")])
+        + switch_right + [replica_upper, replica_lower])
 
 # sources alternate P N P N outwards from the tail on both sides
 sources = [pmos(2.0, 2.0, 1, "VBP", "VDD", "OUTP" if (SOURCE_UNITS - k) % 2 == 0 else "OUTN")
            for k in range(SOURCE_UNITS)]
+mirror_out = pmos(2.0, 2.0, 1, "EMIR", "VDD", "LOADA")
+replica_feed = pmos(2.0, 2.0, 1, "VBP", "VDD", "LOADA")
 pmos_row = ([pmos(0.3, 0.13, 1, "P2B", "D1N", "G2P"), pmos(0.3, 0.13, 1, "P1B", "D1P", "G2P"),
-             pmos(2.0, 2.0, 1, "EDUM", "VDD", "EDUM"), pmos(2.0, 2.0, 1, "EMIR", "VDD", "EMIR")]
+             pmos(2.0, 2.0, 1, "EDUM", "VDD", "EDUM"), mirror_out, replica_feed]
             + mirrored(sources + [pmos(2.0, 2.0, 1, "VBP", "VDD", "TAIL")] * (TAIL_UNITS // 2))
-            + [pmos(2.0, 2.0, 1, "EMIR", "VDD", "LOADA"), pmos(2.0, 2.0, 1, "VBP", "VDD", "LOADA"),
+            + [replica_feed, mirror_out, pmos(2.0, 2.0, 1, "EMIR", "VDD", "EMIR"),
                pmos(0.3, 0.13, 1, "P1B", "D1N", "G2N"), pmos(0.3, 0.13, 1, "P2B", "D1P", "G2N"),
                pmos(1.0, 0.13, 1, "PD", "VDD", "VTOP")])
 
@@ -335,7 +341,7 @@ def string(first, last, count, piece):
 array = (string("VSS", "VSS", 1, 192.0)
          + string("ZP", "G2P", 1, 96.0) + string("ESS", "ETAIL", 1, 144.0)
          + string("SENP", "CMS", 10, 192.0) + string("VTOP", "VCMO", 5, 192.0)
-         + string("LOADA", "LOADB", 1, 57.5) + string("VCMO", "VSS", 5, 192.0)
+         + string("LOADA", "LOADB", 1, 28.75) + string("VCMO", "VSS", 5, 192.0)
          + string("CMS", "SENN", 10, 192.0) + string("ETAIL", "ESR", 1, 144.0)
          + string("G2N", "ZN", 1, 96.0) + string("VSS", "VSS", 1, 192.0))
 array_nets = []
@@ -380,9 +386,9 @@ def mim(x0, y0, size, top_net, bottom_net, bottom_hook=True):
 
 
 y_cc = y_array + 8.0
-mim(-47.0, y_cc, 40.0, "ZP", "OUTP")
-mim(7.0, y_cc, 40.0, "ZN", "OUTN")
-y_cs = y_cc + 48.0
+mim(-63.6, y_cc, 56.6, "ZP", "OUTP")
+mim(7.0, y_cc, 56.6, "ZN", "OUTN")
+y_cs = y_cc + 64.6
 mim(-20.0, y_cs, 11.5, "SENP", "CMS", bottom_hook=False)
 mim(8.5, y_cs, 11.5, "SENN", "CMS", bottom_hook=False)
 # both sense bottom plates on one Metal5 bar over the CMS column
