@@ -275,3 +275,125 @@ the state bench on the sequencer with equality compares, SHORT with count
 "at least", which bounds the return at 14 periods (logic bench, RTL).
 Yosys recoded the state register as one-hot, which loses the return of
 codes 5 to 7, so the register keeps its binary encoding through synthesis.
+
+5. Range crossings
+==================
+
+Each block's shortest benches were run once on the schematic at the
+crossings of the supply and temperature ranges with ``make crossings``
+(configuration crossings/crossings.toml, kept out of signoff/ because its
+corners are not locked). The crossings are listed in the table below.
+
+============  =======  ======  ===========  ==================
+Crossing      Process  Supply  Temperature  rppd and cap_cmim
+============  =======  ======  ===========  ==================
+ss_cold_typ   ss       1.08 V  -40 C        typical
+ff_hot_low    ff       1.08 V  85 C         typical
+ff_cold_high  ff       1.32 V  -40 C        typical
+ss_bcs_cold   ss       1.08 V  -40 C        bcs
+ff_wcs_hot    ff       1.32 V  85 C         wcs
+============  =======  ======  ===========  ==================
+
+The locked ss_cold already holds slow MOS at 1.08 V and -40 C with wcs
+passives, so ss_cold_typ takes typical ones. Low resistance raises the
+reference current into slow devices, so ss_bcs_cold is taken where
+headroom is least. High resistance lowers the current against the leakage
+of fast devices, so ff_wcs_hot is taken where leakage is largest.
+
+All 35 runs completed and every row of the project met its limit at every
+crossing in the last run, on the final schematic. The range of each main
+figure over the five crossings is given in the table below (one run per
+bench and crossing, ten fixed-seed samples for the OTA offset).
+
+===========  ===============  ===============  =========  =========================
+Bench        Figure           Limit            Range      Worst at
+===========  ===============  ===============  =========  =========================
+bias_op      itst_ratio       0.98 to 1.02     0.988      ss_bcs_cold, ff_cold_high
+                                               to 1.012
+bias_op      ipd_na           50 nA aim        0.2        ff_hot_low
+                                               to 429
+startup      t_start_us       10 us            0.19       ss_cold_typ
+                                               to 2.59
+ota_loop     pm_dm_deg        45 deg           90.5       ff_hot_low
+                                               to 93.4
+ota_loop     pm_cm_deg        45 deg           68.5       ff_hot_low
+                                               to 80.3
+ota_loop     a0_db            72 dB            73.5       ff_hot_low
+                                               to 81.8
+ota_offset   vos_ota_abs_mv   2.5 mV           at most    ff_cold_high
+                                               0.61
+inet_switch  ron_chin_ohm     2000 ohm         294        ss_cold_typ
+                                               to 1523
+clkgen       t_nonoverlap_ns  above 0          2.57       ff_cold_high
+                                               to 3.84
+===========  ===============  ===============  =========  =========================
+
+The first run of the crossings found the test copy of note 1.5 at 0.969
+(ff_hot_low) and the ota_loop phase of note 3.9, both mended since. The
+first stage's gain falls to 240 at ff_wcs_hot against the plan's 300, as
+it does at the locked ff_hot (note 7.1). The power-down current stays above
+its 50 nA aim at every hot fast crossing (pending list).
+
+6. Own layout rule checks
+=========================
+
+The kit's KLayout deck checks M2.e and M2.f by spacing the metal against
+its own wide part. Run with KLayout 0.30 on a 0.5 um Metal2 pair 0.23 um
+apart and a 10.5 um pair 0.5 um apart, it flagged neither, because the
+coincident edges of the two layers shield each other. M1.e and TM2.bR are
+built the same way and were not run. The project's own script
+(layout/check_rules.py, bench layout_rules) checks the space on the whole
+layer and keeps the gaps that run along a wide part, and it measures LU.b
+at every point of an N+ area rather than flagging only an area that lies
+wholly out of reach. On fes_ota it reads a worst tie distance of 10.1 um
+and no wide-line spacing violation.
+
+7. Layout of fes_ota
+====================
+
+The OTA core is drawn by layout/fes_ota.py from the kit's PCells and
+passes the kit's DRC and LVS in ``signoff run signoff/fes_ota.toml``
+(72,892 um2, 3,423 fF of extracted wiring capacitance). The figures below
+come from that configuration's extraction and from ``signoff sim`` on
+signoff/feschop.toml, which simulates the extracted core.
+
+7.1 Open-loop gain below the plan's budget
+------------------------------------------
+
+The OTA's open-loop gain is 78.7 dB at tt, 82.3 dB at ss_cold and 73.8 dB
+at ff_hot on the extracted core (bench ota_loop), and the schematic reads
+within 0.05 dB of these, so the sizing is the cause, not the layout. The
+plan budgeted 80 dB at ss_hot for 1/(A beta) under 1.2 %. The first stage
+gives 245 at ff_hot against 300, because the constant-gm bias raises the
+current hot and the output resistance falls with it. No fix is made. The
+project's row on the drawn core (ota_gain) holds 72 dB, where 1/(A beta)
+stays under 2.8 %, which keeps the closed-loop gain 0.3 dB inside its
+window with the chopper-edge loss of note 2.5.
+
+7.2 CM margin lost in extraction
+--------------------------------
+
+The common-mode margin at ff_hot is 56.2 degrees on the extracted core
+against 62.0 on the schematic (bench stab). The extraction adds about
+75 fF to 90 fF on each output and about 110 fF on LOADA and LOADB, which
+moves the loop's upper poles down. The margin stays 11 degrees above the
+limit.
+
+7.3 Sides loaded unequally
+--------------------------
+
+With straps ordered by first appearance, the first drawing put 11.8 fF
+more on OUTP than on OUTN and 11 fF more on D1P than on D1N. Each pair's
+straps now sit at equal distances from the middle of their band. After
+the resizing of note 2.3 the extraction still shows OUTP 89.6 fF against
+OUTN 74.5 fF and D1P 328.5 fF against D1N 323.6 fF, because the ATEST and
+sense columns of the two sides do not run alike. The offset rows carry it
+(their output offset is within the figures of the results table).
+
+7.4 First DRC
+-------------
+
+The first DRC run failed on four rules: pSD.b between PMOS units (one pSD
+now covers each PMOS row), M2.d and M4.d at single vias (the via pads are
+now 0.4 um), M1.b at the ring corners (Metal1 runs along the side strips)
+and Pin.f_M3 (the pin boxes are smaller).
