@@ -386,9 +386,9 @@ With straps ordered by first appearance, the first drawing put 11.8 fF
 more on OUTP than on OUTN and 11 fF more on D1P than on D1N. Each pair's
 straps now sit at equal distances from the middle of their band. After
 the resizing of note 2.3 the extraction still shows OUTP 89.6 fF against
-OUTN 74.5 fF and D1P 328.5 fF against D1N 323.6 fF, because the ATEST and
-sense columns of the two sides do not run alike. The offset rows carry it
-(their output offset is within the figures of the results table).
+OUTN 74.5 fF and D1P 328.5 fF against D1N 323.6 fF. The cause of the
+remaining difference is not isolated. The offset rows simulate it with the
+rest of the extraction.
 
 7.4 First DRC
 -------------
