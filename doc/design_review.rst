@@ -147,3 +147,127 @@ bench can show it.
        and across release: failures 0. The planted level-trigger fault
        fails logic_bench. testgain, every corner: BUSY rises 28.0 us after
        the strobe.
+
+3. Review of the drawn-core and model steps
+===========================================
+
+The work orders for the drawn core and for the model, flow and datasheet
+were read against the specification, the plan, the landed project and the
+sign-off tool's documentation, without simulation. Each finding below
+changed the work as its fix says. The model and flow parts are not built
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Bench, corner and figure
+   * - DR-11
+     - serious
+     - Whole-IP transients already took about 150 CPU-minutes, and ten
+       wake samples, extraction, the drawn block's own sign-off, faults,
+       the model's reference runs and the flow add more.
+     - The wake row with mismatch holds t_wake only, from one release
+       (the longer reset). Benches are shortened, never rows or samples.
+     - Whole ``.ci/run`` time in the README: @CI@
+   * - DR-12
+     - serious
+     - A circuit fault such as Cfb of two units moves the model and its
+       transistor reference together, so model_gain stays met and the
+       fault is not caught through the model.
+     - A row of the project's own on an absolute model figure, named by
+       the fault.
+     - Not built yet, because the model is not built (pending list,
+       fault_model_figure).
+   * - DR-13
+     - serious
+     - Once fes_ota is drawn, a patch to its schematic changes no
+       simulation in the models configuration, so the CMFB fault of DR-2
+       is lost.
+     - The CMFB fault patches the schematic and the layout script alike,
+       so LVS matches and the extraction carries the slip. Its entry
+       names stability_cm.
+     - cmfb_gain fault (replica resistor RRC at four times its length,
+       design note 2.6): stab at ff_hot on the patched, extracted copy
+       reads 35.4 deg, against 45. The review's own slip (degeneration at
+       a quarter length) reads 61.0 deg on the schematic and is not
+       caught, so it is not planted.
+   * - DR-14
+     - serious
+     - Per-sample comparison of the model's ripple with the offset bench
+       pairs different random draws.
+     - Compare sets at each corner (worst and spread), never sample n
+       with sample n.
+     - Not built yet, because the model is not built (pending list,
+       model_ripple_swing).
+   * - DR-15
+     - serious
+     - From NORMAL with PD low nothing but a strobe leaves the state, so
+       a sequencer that powers up in NORMAL gets no wake reset. The
+       synchroniser repair also moves the lines that the strobe_level
+       fault rewrites.
+     - PD must be high while VDD ramps (README, section 3). With PD low,
+       every other state returns to NORMAL through WAKE within 14 CLK
+       periods, and the state encoding is kept through synthesis. The
+       fault patch is made again against the repaired sequencer.
+     - logic, RTL: failures 0 over 256 state cases (codes 0 to 7, counts
+       0 to 7, three release kinds, PD low), longest return 14 periods.
+       strobe_level fault: logic_bench fails (faults check of
+       ``signoff run``).
+
+4. Cases of the drawn-core step
+===============================
+
+The cases below were found or closed in the step that drew fes_ota. Each
+names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Case
+     - Fix
+     - Bench, corner and figure
+   * - Stretch noise missed at ss_hot and ff_hot
+     - Tail of 16 units, pair and loads doubled, Miller capacitors and
+       the CMFB replica doubled (design notes 2.3 and 2.4).
+     - @NOISE@
+   * - Test copy 2 % low at ss_cold
+     - One unit copy split four ways by narrow, long devices (design note
+       1.5).
+     - @TESTCOPY@
+   * - OTA offset measured with an ideal bias
+     - The ota_offset bench biases fes_ota from fes_bias, so the bias
+       mirrors' mismatch is in the figure.
+     - @OTAOFF@
+   * - Wake-up not run with mismatch (DR-7, DR-11)
+     - Row wake_mismatch: one release 1 ns after a CLK edge, ten samples
+       at ss_cold.
+     - @WAKEMM@
+   * - Output step at each chopper edge
+     - Recorded for the model (design note 2.5).
+     - Scratch analysis of the gain bench: 61 mV (tt), 62 mV (ss_hot),
+       58 mV (ff_hot), period average 1.22 % to 1.44 % below the level
+       before an edge.
+   * - Strobe inside the wake reset started a sequence
+     - The synchroniser's previous sample counts as high until normal
+       mode (design note 4.1).
+     - ``make strobe_reset``, tt: busy_rises 0, read 490.7 mV (1.8 mV
+       before the fix). logic: strobes at both reset lengths and through
+       a sequence, failures 0.
+   * - BUSY undefined in power-down
+     - The pin table states BUSY high while PD is high.
+     - logic: outputs checked 1 ns after PD rises and at every edge while
+       PD is high, failures 0.
+   * - Crossings of the ranges
+     - Test copy splitters narrow and long (design note 1.5), ota_loop
+       phase wrap (note 3.9).
+     - ``make crossings``: 35 runs, every row met (design note 5).
+   * - Planted faults
+     - cmfb_gain (circuit, schematic and layout), pair_finger (layout),
+       strobe_level (logic).
+     - faults check of ``signoff run``: @FAULTS@

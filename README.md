@@ -11,9 +11,11 @@ settles within 50 us, is read and powers down again. A production tester
 drives its test mode, which applies a known charge step through the input
 chopper.
 
-This is the first cut: every analog block is transistors on the kit and
-the sequencer is SystemVerilog, simulated together in ngspice with Icarus.
-Nothing is drawn yet, and every figure below comes from the schematic.
+Every analog block is transistors on the kit and the sequencer is
+SystemVerilog, simulated together in ngspice with Icarus. The OTA core
+(fes_ota) is drawn from the kit's PCells by a script, and every row of the
+amplifier simulates its extracted netlist. The other blocks are still
+schematics.
 
 ## 1. Block diagram
 
@@ -47,7 +49,9 @@ The blocks and their files are listed in the table below.
 | feschop    | analog/feschop.spice    | fes_afe with fes_ctrl through d_cosim and the kit's buffers       |
 
 The capacitor units of fes_inet are written by analog/gen_inet_caps.py
-between the markers in that file.
+between the markers in that file. The layout of fes_ota is written by
+layout/fes_ota.py, and doc/fes_ota_layout.png is drawn from it by
+layout/plot_layout.py.
 
 ## 2. Pins
 
@@ -68,7 +72,7 @@ can tell which state of the test sequence it reads.
 | TSTB  | input     | test strobe, rising edge, high and low for at least 2 CLK periods        |
 | TSEL  | input     | ATEST select: high for OUTP, low for the bias test current              |
 | ATEST | output    | analog test pin, for a 10 pF and 1 Mohm tester load                     |
-| BUSY  | output    | high during the wake reset and the test sequence                         |
+| BUSY  | output    | high while PD is high, in the wake reset and in the test sequence; low in normal mode |
 
 The CLK duty tolerance comes from the residual offset budget. The summing
 nodes have no DC restore, so a duty D leaves 1.1 Vos (2D - 1) of the OTA
@@ -83,10 +87,17 @@ second rising CLK edge, which is 10 us to 20 us later. The amplifier then
 runs in normal mode, and the period-averaged output reaches 1 % of its
 final value within 50 us of the release.
 
-A rising edge of TSTB in normal mode starts one test sequence. The strobe
-passes a two-flop synchroniser, so it must stay high and low for at least
-two CLK periods. A strobe that is already high at release, or that rises
-during the reset or a sequence, starts nothing. BUSY rises on the CLK edge
+A rising edge of TSTB in normal mode starts one test sequence. TSTB passes
+a two-flop synchroniser that samples it on every rising CLK edge, so it
+must stay high and low for at least two CLK periods. A sequence starts when
+TSTB is sampled low on the edge that begins normal mode, or on a later edge
+in normal mode, and high on the next edge. Normal mode begins on the second
+rising CLK edge after PD falls, and again 14 CLK periods after BUSY rises
+in a test sequence. A strobe that is already high at release, or that
+rises during the reset or a sequence, therefore starts nothing, and TSTB
+must fall and rise again in normal mode. A strobe that rises within the
+synchroniser's setup and hold times of the edge that begins normal mode
+may start a sequence or not. BUSY rises on the CLK edge
 that starts SHORT, two to three periods after the strobe rises. Each state
 lasts N_T = 4 CLK periods, and the states run as listed below.
 
@@ -100,6 +111,12 @@ lasts N_T = 4 CLK periods, and the states run as listed below.
 BUSY falls when normal mode resumes. The test gain is the STEP reading less
 the STOP reading, over the tester's 2.5 mV step. Through ATEST (TSEL high)
 the tester reads OUTP alone, which moves by half of the differential step.
+
+PD must be high while VDD ramps up. Only PD resets fes_ctrl, and a
+sequencer that powers up in normal mode stays there without a wake reset
+until a strobe arrives. With PD low, every other state, the unused state
+codes included, reaches normal mode through the wake reset within 14 CLK
+periods.
 
 ## 4. Results
 
@@ -151,20 +168,34 @@ which is what CI runs.
 
     bash .ci/run
 
-`make sim BENCH=gain CORNER=ss_hot` runs one bench at one corner. The
-block benches ota_loop, clkgen and tmux have no row of their own, so
-`signoff run` leaves them out and they run only this way.
+The other targets are listed in the table below.
+
+| Target                            | Does                                                                 |
+|-----------------------------------|----------------------------------------------------------------------|
+| `make sim BENCH=gain CORNER=ss_hot` | one bench at one corner                                            |
+| `make layout`                     | writes build/layout/fes_ota.gds from layout/fes_ota.py               |
+| `make layout-png`                 | redraws doc/fes_ota_layout.png from that GDS                         |
+| `make rules`                      | the own LU.b and wide-metal spacing script on that GDS               |
+| `make crossings`                  | block benches at the range crossings, record in build/crossings/record.md (about 6 minutes) |
+| `make strobe_reset`               | whole IP at tt, TSTB rising 5 us after a release, record in build/strobe_reset.log |
+
+The block benches ota_loop (in the amplifier's configuration), clkgen and
+tmux have no row of their own there, so `signoff run` leaves them out and
+they run only through `make sim`. `signoff run signoff/fes_ota.toml` checks
+the drawn core alone: DRC, LVS, extraction, its open-loop gain and the own
+rule rows. The crossings and strobe_reset targets are not run in CI.
 
 ## 6. Tools
 
 The project needs the tools below. `.ci/run` checks for each and installs
-make, pytest and NumPy where they are missing.
+make, pytest, NumPy and KLayout's Python module where they are missing.
 
 | Tool                | Use                                                  |
 |---------------------|------------------------------------------------------|
-| `signoff`           | the project's sign-off: runs every bench and judges every row |
+| `signoff`           | the project's sign-off: runs every bench and judges every row, DRC, LVS and extraction |
 | ngspice 45          | every analog bench, with the kit's OSDI models       |
 | Icarus Verilog 13   | the sequencer in d_cosim and its own benches         |
+| KLayout 0.30 (Python) | the OTA layout script, its plot and the own rule script |
 | IHP SG13G2 0.3.0    | under $PDK_ROOT                                       |
 | Python 3.11, NumPy, pytest | post-processing, the gm bench and the tests   |
 
@@ -174,6 +205,7 @@ SIGNOFF FAIL.
 
 ## 7. Documents
 
-doc/design_review.rst holds the findings of the plan's review and the runs
+doc/design_review.rst holds the findings of the plan's reviews and the runs
 that show each one closed. doc/design_notes.rst records each design
-failure met on the way, with its cause and fix.
+failure met on the way, with its cause and fix, the crossings table and
+the layout notes. doc/fes_ota_layout.png shows the drawn OTA core.
