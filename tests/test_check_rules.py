@@ -203,3 +203,42 @@ def test_garbled_file_fails(tmp_path):
 def test_missing_top_cell_fails(tmp_path):
     rc, _ = check(draw(tmp_path, base()), top="fes_ota")
     assert rc != 0
+
+
+# ----------------------------------------------------------------------
+# The bench wrapper under signoff: the netlist names the cell measured
+# ----------------------------------------------------------------------
+BENCH = ROOT / "benches" / "layout_rules.sh"
+
+
+def bench(tmp_path, netlist_text):
+    # the wrapper runs from the project's root: layout/ and build/layout/
+    (tmp_path / "layout").mkdir(exist_ok=True)
+    (tmp_path / "layout" / "check_rules.py").symlink_to(SCRIPT)
+    netlist = tmp_path / "cells.spice"
+    if netlist_text is not None:
+        netlist.write_text(netlist_text)
+    env = {"PATH": "/usr/bin:/bin", "PYTHON_EXE": sys.executable,
+           "SIGNOFF_NETLIST": str(netlist)}
+    return subprocess.run(["bash", str(BENCH)], cwd=tmp_path, env=env,
+                          capture_output=True, text=True)
+
+
+def test_bench_measures_the_extracted_cell(tmp_path):
+    (tmp_path / "build" / "layout").mkdir(parents=True)
+    draw(tmp_path / "build" / "layout", base(), name="blk.gds", top="blk")
+    result = bench(tmp_path, "* blk, extracted by Magic\n.subckt blk A B\n.ends\n")
+    assert result.returncode == 0
+    assert "lub_worst_um = " in result.stdout
+
+
+def test_bench_refuses_a_schematic(tmp_path):
+    (tmp_path / "build" / "layout").mkdir(parents=True)
+    draw(tmp_path / "build" / "layout", base(), name="blk.gds", top="blk")
+    result = bench(tmp_path, "* blk schematic\n.subckt blk A B\n.ends\n")
+    assert result.returncode != 0
+
+
+def test_bench_fails_without_its_netlist(tmp_path):
+    result = bench(tmp_path, None)
+    assert result.returncode != 0
