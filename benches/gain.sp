@@ -22,7 +22,11 @@ vtsel tsel_src 0 0
 .csparam t_flip    = {t_flip}
 .csparam t_period  = {tclk}
 .csparam vdd_bench = {vdd}
-.tran 10n {t_stop} 0 50n
+* KLU solves the extracted netlist in about 60 % of the time of the
+* default solver. Reads are whole-period averages, so the step may grow
+* to 200 ns between edges (offset moved under 0.02 uV at tt and ss_cold).
+.option klu
+.tran 10n {t_stop} 0 200n
 
 .control
 save v(outp) v(outn)

@@ -244,6 +244,25 @@ The ota_loop bench formed its margins without the phase wrap of note 3.8
 and read 451.5 degrees at ss_cold. It now takes the phase at crossover into
 (-360, 0] as the stab bench does.
 
+3.10 Whole run over its CPU budget on the extracted core
+--------------------------------------------------------
+
+The first whole ``.ci/run`` with the extracted OTA took 33.7 minutes and
+249 CPU-minutes, against 200. The extraction adds 1,145 capacitors to
+the whole-IP netlist, so each transient step costs more, and each
+chopper edge takes about 250 steps of 5 ps to 50 ps while the rest of a
+period runs at the 50 ns step cap (offset deck at tt, 7,532 steps over
+120 us). The transient decks now solve with KLU (the noise deck keeps the
+default solver, because KLU breaks .noise), and the decks that read whole
+period averages (offset, offset_duty, gain, power, window) let the step
+grow to 200 ns. The wake decks and the test-gain deck keep 50 ns: at
+200 ns the test gain's delta_db moved by 0.018 dB at tt. Against the
+previous whole run, single-bench runs moved the residual offset by at
+most 0.015 uV (tt and ss_cold, samples 1 and 2), the gain and the wake
+figures by at most 0.001 dB and 0 us, and delta_db by 0.009 dB (tt). One
+offset run at tt fell from 138 to 75 CPU-seconds, and the window deck from
+31 to 5.5 minutes.
+
 4. Sequencer
 ============
 
@@ -347,6 +366,15 @@ layer and keeps the gaps that run along a wide part, and it measures LU.b
 at every point of an N+ area rather than flagging only an area that lies
 wholly out of reach. On fes_ota it reads a worst tie distance of 10.1 um
 and no wide-line spacing violation.
+
+The first run of the bench under ``signoff run`` failed before it
+measured anything: signoff demands that a command bench of an analog
+configuration list a cell and read the netlist it hands over, and the
+bench read neither. The bench now takes its cell from the first
+subcircuit of that netlist, requires the netlist's line that marks it as
+extracted (a schematic has no layout to measure, so a schematic netlist
+fails the run), and measures the GDS that ``make layout`` built for that
+cell.
 
 7. Layout of fes_ota
 ====================
