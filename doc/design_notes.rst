@@ -3,8 +3,9 @@ feschop design notes
 ======================
 
 Each note below records a design failure met while the first cut was built,
-its cause and its fix. Figures come from schematic runs of `signoff sim` at
-the corner named, with the project's bench named. Where a note says scratch
+its cause and its fix. Figures come from runs of `signoff sim` at the
+corner named, with the project's bench named, on the schematic unless the
+note names the extracted OTA (sections 3.10 and 7). Where a note says scratch
 run, the figure comes from a schematic deck written for that diagnosis at
 tt, which is not kept in the project.
 
@@ -248,7 +249,7 @@ and read 451.5 degrees at ss_cold. It now takes the phase at crossover into
 --------------------------------------------------------
 
 The first whole ``.ci/run`` with the extracted OTA took 33.7 minutes and
-249 CPU-minutes, against 200. The extraction adds 1,145 capacitors to
+249 CPU-minutes, against 200. The extraction adds 1,130 capacitors to
 the whole-IP netlist, so each transient step costs more, and each
 chopper edge takes about 250 steps of 5 ps to 50 ps while the rest of a
 period runs at the 50 ns step cap (offset deck at tt, 7,532 steps over
@@ -257,11 +258,12 @@ default solver, because KLU breaks .noise), and the decks that read whole
 period averages (offset, offset_duty, gain, power, window) let the step
 grow to 200 ns. The wake decks and the test-gain deck keep 50 ns: at
 200 ns the test gain's delta_db moved by 0.018 dB at tt. Against the
-previous whole run, single-bench runs moved the residual offset by at
+previous whole run, single-bench runs of ``signoff sim`` on the
+extracted OTA moved the residual offset by at
 most 0.015 uV (tt and ss_cold, samples 1 and 2), the gain and the wake
 figures by at most 0.001 dB and 0 us, and delta_db by 0.009 dB (tt). One
-offset run at tt fell from 138 to 75 CPU-seconds, and the window deck from
-31 to 5.5 minutes.
+offset run at tt fell from 138 to 75 CPU-seconds, and the window deck
+fell from 62,790 steps to 34,202 and ran in 5.5 minutes at tt.
 
 4. Sequencer
 ============

@@ -8,9 +8,12 @@ feschop design review
 The plan was reviewed by reading and hand calculation before any design
 work, and each finding below was fixed in the plan. The last column gives
 the bench, corner and figure that show the finding closed, with the value
-read from the schematic in the sign-off run ``signoff run
-signoff/feschop.toml`` of 2026-12-25. No figure here comes from an
-extracted layout or from the model, neither of which exists yet.
+read in the sign-off run ``signoff run signoff/feschop.toml`` that
+``.ci/run`` made on a clean clone on 2026-12-25 (commit 6f2072d). Rows that
+hold fes_ota simulate its extracted layout with the other blocks as
+schematics; rows on fes_bias, fes_inet or the sequencer alone simulate
+schematics or RTL. No figure here comes from the model, which does not
+exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -36,67 +39,67 @@ extracted layout or from the model, neither of which exists yet.
        common-mode loop, so its margin cannot be measured.
      - fes_ota has SENP and SENN as ports, tied to OUTP and OUTN in
        fes_afe.
-     - stab, every corner: pm_cm_deg 52.4 (ff_hot) to 63.2 (ss_cold). The
-       planted fault that raises the error amplifier's gain is not built
-       yet and is on the pending list.
+     - stab, every corner, extracted OTA: pm_cm_deg 56.2 (ff_hot) to 67.3
+       (ss_cold). The planted fault cmfb_gain (DR-13) reads 35.4 at
+       ff_hot and is caught by stability_cm.
    * - DR-3
      - serious
      - Bias, reset and settling in series with one-period averaging give
        t_wake of 50 to 60 us.
      - Reference starts inside the reset, which ends on the second rising
        CLK edge after PD falls. Loop bandwidth of at least 50 kHz.
-     - wake, every corner, both PD phases: t_wake 35.6 to 40.2 us with PD
-       1 ns after an edge (reset 20.0 us), 25.6 to 30.2 us with PD 1 ns
-       before one (reset 10.0 us).
+     - wake, every corner, both PD phases, extracted OTA: t_wake 37.0 to
+       42.2 us with PD 1 ns after an edge (reset 20.0 us), 27.0 to 32.2 us
+       with PD 1 ns before one (reset 10.0 us).
    * - DR-4
      - serious
      - An unbuffered VCMI leaves the summing nodes 70 to 230 mV low at
        release.
      - VCMI is buffered (30 kohm at most). RS holds SP, SN, FP and FN on
        VCMI through the reset.
-     - wake, every corner, both PD phases: summing-node common mode less
-       VCMI at release -0.17 to +0.03 mV, against 20 mV. The pair's V_SD
-       at release is 294 mV at ss_cold.
+     - wake, every corner, both PD phases, extracted OTA: summing-node
+       common mode less VCMI at release -0.10 to +0.11 mV, against 20 mV.
+       The pair's V_SD at release is 293 mV at ss_cold.
    * - DR-5
      - serious
      - The bridge on the measured supply reads 318 uW.
      - The bridge has its own source. Power is read at the IP's VDD pin.
-     - power, tt: IP 25.2 uA (30.3 uW) and bridge 240 uA, read apart.
+     - power, tt, extracted OTA: IP 35.6 uA (42.7 uW) and bridge 240 uA,
+       read apart.
    * - DR-6
      - serious
      - A fixed bridge imbalance on VDD misreads the gain by up to 0.9 dB
        at the supply limits.
      - The imbalance follows {vdd}. The gain divides by the open-circuit
        difference from the bench's resistors and supply.
-     - gain, every corner: open-circuit input 5.000 mV printed beside
-       gain_db of 39.77 (ss_hot) to 39.84 dB (tt).
+     - gain, every corner, extracted OTA: open-circuit input 5.000 mV
+       printed beside gain_db of 39.78 (ss_hot) to 39.89 dB (ff_hot).
    * - DR-7
      - serious
      - Mid-rail switches sized at tt rise several times in resistance at
        ss_cold, and an FP-FN short leaves I R on Cfb at release.
      - Every mid-rail switch sized at ss_cold, 1.08 V. FP and FN go to
        VCMI through RS while CHfb is open.
-     - inet_switch, ss_cold: CHin on-resistance 1.52 kohm at 0.54 V,
-       against 2 kohm. gain_swing, ss_cold, ten mismatch samples: output
-       peaks 0.224 V to 0.834 V, inside 0.15 V to 0.93 V. Wake with the
-       largest-offset sample is not run yet (the wake bench has no
-       mismatch samples).
+     - inet_switch, ss_cold, schematic: CHin on-resistance 1.52 kohm at
+       0.54 V, against 2 kohm. gain_swing, ss_cold, ten mismatch samples,
+       extracted OTA: output peaks 0.242 V to 0.826 V, inside 0.15 V to
+       0.93 V. wake_mismatch, ss_cold, ten samples, extracted OTA: t_wake
+       40.6 to 42.2 us, against 50 us.
    * - DR-8
      - serious
      - With TSEL high the tester's 10 pF and 1 Mohm hang on OUTP, and a CM
        loop placed against 2 pF loses its margin.
      - stab runs with TSEL high and the ATEST load. The CM crossover is
        placed against that load.
-     - stab, ss_hot and ff_hot: pm_cm_deg 61.6 and 52.4. testgain through
-       ATEST reads 39.82 to 40.03 dB.
+     - stab, ss_hot and ff_hot, extracted OTA: pm_cm_deg 65.5 and 56.2.
+       testgain through ATEST reads 39.97 to 40.24 dB.
    * - DR-9
      - minor
      - A bias test copy of I0 into 1 Mohm leaves saturation at ss_hot and
        ff_hot.
      - The test copy is I0/4.
-     - bias_op, ff_hot: I(ATEST) 1.008 times I0/4, against 2 %. The
-       project's own row over every corner is missed at ss_cold, where it
-       reads 0.979 (pending list).
+     - bias_op, every corner, schematic (row test_copy): I(ATEST) 0.988
+       (ss_hot) to 1.000 (ff_hot) times I0/4, against 0.98 to 1.02.
    * - DR-10
      - minor
      - The gain budget charged 1 % to the input impedance, which costs no
@@ -125,18 +128,19 @@ bench can show it.
        this alone is 55 uV.
      - CLK duty tolerance of 50 +/- 0.4 % in the pin table. The budget
        gains a term of at most 22 uV at the 2.5 mV OTA offset limit.
-     - offset_duty, tt, ten samples at 50.4 %: at most 6.0 uV, against
-       50 uV. ota_offset, ten samples a corner: at most 0.77 mV at
-       ss_hot, against 2.5 mV.
+     - offset_duty, tt, ten samples at 50.4 %, extracted OTA: at most
+       7.2 uV, against 50 uV. ota_offset, ten samples a corner, extracted
+       OTA biased by fes_bias: at most 0.72 mV at ss_hot, against 2.5 mV.
    * - SR-2
      - No bench checks that ripple and full scale together stay unclipped
        in every mismatch sample.
      - The offset bench prints each sample's ripple peak and output
        levels. Row gain_swing reads the full-scale gain of ten samples at
        ss_cold.
-     - gain_swing, ss_cold: 39.78 to 39.81 dB, peaks 0.224 V to 0.834 V.
-       offset, every corner: ripple peak at most 65 mV. The model's part
-       is not built yet (pending list).
+     - gain_swing, ss_cold, extracted OTA: 39.80 to 39.83 dB, peaks
+       0.242 V to 0.826 V. offset, every corner: ripple peak at most 40 mV
+       (ff_hot, sample 2). The model's part is not built yet (pending
+       list).
    * - SR-3
      - The strobe's trigger, width and timing are undefined, and the
        tester cannot tell which state it reads.
@@ -145,8 +149,8 @@ bench can show it.
        read points are counted from the rise of BUSY.
      - logic, self-checking bench with strobes held across the sequence
        and across release: failures 0. The planted level-trigger fault
-       fails logic_bench. testgain, every corner: BUSY rises 28.0 us after
-       the strobe.
+       fails logic_bench. testgain, every corner, extracted OTA: BUSY
+       rises 28.0 us after the strobe.
 
 3. Review of the drawn-core and model steps
 ===========================================
@@ -173,7 +177,10 @@ yet.
        the model's reference runs and the flow add more.
      - The wake row with mismatch holds t_wake only, from one release
        (the longer reset). Benches are shortened, never rows or samples.
-     - Whole ``.ci/run`` time in the README: @CI@
+     - Whole ``.ci/run`` time in the README: the first whole run on the
+       extracted OTA took 33.7 minutes and 249 CPU-minutes; after the
+       bench changes of design note 3.10, 21.6 minutes on 8 cores and
+       156 CPU-minutes (clean clone, 2026-12-25).
    * - DR-12
      - serious
      - A circuit fault such as Cfb of two units moves the model and its
@@ -235,30 +242,36 @@ names the run that covers it.
    * - Stretch noise missed at ss_hot and ff_hot
      - Tail of 16 units, pair and loads doubled, Miller capacitors and
        the CMFB replica doubled (design notes 2.3 and 2.4).
-     - @NOISE@
+     - noise, extracted OTA: 20.3 (tt), 20.0 (ss_cold), 23.9 (ss_hot)
+       and 21.1 nV/rtHz (ff_hot), so the 25 nV/rtHz stretch is met.
+       power, tt: 42.7 uW. NEF 5.8 at tt. Every met row stays met.
    * - Test copy 2 % low at ss_cold
      - One unit copy split four ways by narrow, long devices (design note
        1.5).
-     - @TESTCOPY@
+     - bias_op, every corner, schematic (row test_copy): 0.988 (ss_hot)
+       to 1.000 (ff_hot), against 0.98 to 1.02.
    * - OTA offset measured with an ideal bias
      - The ota_offset bench biases fes_ota from fes_bias, so the bias
        mirrors' mismatch is in the figure.
-     - @OTAOFF@
+     - ota_offset, ten samples at each corner, extracted OTA: at most
+       0.72 mV (ss_hot, sample 5), against 2.5 mV.
    * - Wake-up not run with mismatch (DR-7, DR-11)
      - Row wake_mismatch: one release 1 ns after a CLK edge, ten samples
        at ss_cold.
-     - @WAKEMM@
+     - wake_release, ss_cold, ten samples, extracted OTA: 40.6 to
+       42.2 us (sample 5), against 50 us.
    * - Output step at each chopper edge
      - Recorded for the model (design note 2.5).
-     - Scratch analysis of the gain bench: 61 mV (tt), 62 mV (ss_hot),
-       58 mV (ff_hot), period average 1.22 % to 1.44 % below the level
-       before an edge.
+     - Scratch analysis of the gain bench, schematic: 61 mV (tt), 62 mV
+       (ss_hot), 58 mV (ff_hot), period average 1.22 % to 1.44 % below
+       the level before an edge.
    * - Strobe inside the wake reset started a sequence
      - The synchroniser's previous sample counts as high until normal
        mode (design note 4.1).
-     - ``make strobe_reset``, tt: busy_rises 0, read 490.7 mV (1.8 mV
-       before the fix). logic: strobes at both reset lengths and through
-       a sequence, failures 0.
+     - ``make strobe_reset``, tt, extracted OTA: busy_rises 0, read
+       492.9 mV (1.8 mV on the schematic before the fix). logic:
+       strobes at both reset lengths and through a sequence, failures
+       0.
    * - BUSY undefined in power-down
      - The pin table states BUSY high while PD is high.
      - logic: outputs checked 1 ns after PD rises and at every edge while
@@ -270,4 +283,7 @@ names the run that covers it.
    * - Planted faults
      - cmfb_gain (circuit, schematic and layout), pair_finger (layout),
        strobe_level (logic).
-     - faults check of ``signoff run``: @FAULTS@
+     - faults check of both sign-off runs, all caught: cmfb_gain by
+       stability_cm (35.4 deg at ff_hot, extracted), pair_finger by lvs
+       (17 PMOS in the layout against 16), strobe_level by logic_bench
+       (994 failures).

@@ -120,40 +120,86 @@ periods.
 
 ## 4. Results
 
-The figures below come from the schematic, with estimated wire loads, in
-the sign-off run `signoff run signoff/feschop.toml` of 2026-12-25. Nothing
-is extracted and the model does not exist yet. The corner is the worst of
-the locked corners (tt; ss_cold and ss_hot at 1.08 V; ff_hot at 1.32 V)
-unless the row names one, and mismatch rows read ten fixed-seed samples at
-each corner.
+The figures below come from the sign-off runs `signoff run
+signoff/fes_ota.toml` and `signoff run signoff/feschop.toml` made by
+`.ci/run` on a clean clone on 2026-12-25 (commit 6f2072d). The Source
+column says what each row simulated or measured:
 
-| Figure                                      | Limit            | Value          | Corner             |
-|---------------------------------------------|------------------|----------------|--------------------|
-| Input white noise (choppers held, folded)   | 40 nV/rtHz       | 29.1 nV/rtHz   | ss_hot             |
-| Residual input offset, every sample         | 50 uV            | 3.7 uV         | ss_hot, sample 4   |
-| Residual offset, CLK duty 50.4 %            | 50 uV            | 6.0 uV         | tt, sample 9       |
-| OTA input offset, every sample              | 2.5 mV           | 0.77 mV        | ss_hot, sample 1   |
-| Closed-loop gain at +/-5 mV                 | 39.2 to 40.4 dB  | 39.77 dB       | ss_hot             |
-| Gain at full scale, every sample            | 39.2 to 40.4 dB  | 39.78 dB       | ss_cold, sample 7  |
-| Wake-up to 1 %                              | 50 us            | 40.2 us        | ss_hot             |
-| Gain read after wake-up                     | 39.2 to 40.4 dB  | 39.77 dB       | ss_hot             |
-| Gain read in the second of two windows      | 39.2 to 40.4 dB  | 39.84 dB       | tt                 |
-| Active power                                | 60 uW            | 30.3 uW        | tt                 |
-| Input-pair gm over its typical value        | 0.75 to 1.25     | 0.88 to 1.16   | ss_hot, ff_hot     |
-| Test-mode gain less normal gain             | 0.5 dB           | 0.27 dB        | ff_hot             |
-| Phase margin, differential loop             | 45 deg           | 86.8 deg       | ff_hot             |
-| Phase margin, common-mode loop (ATEST load) | 45 deg           | 52.4 deg       | ff_hot             |
-| Reference start-up                          | 10 us            | 2.5 us         | ss_cold            |
-| CHin on-resistance at 0.54 V                | 2 kohm           | 1.52 kohm      | ss_cold            |
-| Bias test current over I0/4 (ATEST load)    | 0.98 to 1.02     | 0.979 (missed) | ss_cold            |
-| Sequencer bench failures                    | 0                | 0              | RTL                |
-| Outputs unknown after reset                 | 0                | 0              | RTL                |
+- extracted OTA: the whole amplifier, or fes_ota with fes_bias, with the
+  drawn OTA core as extracted by signoff (Magic, wiring capacitance) and
+  every other block as its schematic;
+- schematic: blocks that hold no part of fes_ota, simulated as schematics;
+- layout: the drawn GDS of fes_ota, measured by the project's own rule
+  script;
+- RTL: the sequencer's SystemVerilog in Icarus.
 
-The stretch rows are missed for noise (25 nV/rtHz) at the slow and fast
-hot corners and met for offset (10 uV). The bias test current is the only
-gated row missed on transistors, by 0.1 % at ss_cold. The model's gain row and the
-sequencer's flow rows are not measured, because those parts are not built.
-signoff/pending lists them with every other open item.
+The model does not exist yet. The corner is the worst of the locked corners
+(tt; ss_cold and ss_hot at 1.08 V; ff_hot at 1.32 V) unless the row names
+one, and mismatch rows read ten fixed-seed samples at each corner.
+
+| Figure                                      | Limit            | Value          | Corner             | Source        |
+|---------------------------------------------|------------------|----------------|--------------------|---------------|
+| Input white noise (choppers held, folded)   | 40 nV/rtHz (stretch 25) | 23.9 nV/rtHz | ss_hot      | extracted OTA |
+| Input white noise at the typical corner     | none             | 20.3 nV/rtHz   | tt                 | extracted OTA |
+| Noise efficiency factor, vn sqrt(Itot / (UT 4kT)) | none       | 5.8            | tt                 | extracted OTA |
+| Residual input offset, every sample         | 50 uV (stretch 10) | 3.95 uV      | ss_cold, sample 2  | extracted OTA |
+| Residual offset, CLK duty 50.4 %            | 50 uV            | 7.2 uV         | tt, sample 10      | extracted OTA |
+| OTA input offset, every sample, fes_bias bias | 2.5 mV         | 0.72 mV        | ss_hot, sample 5   | extracted OTA |
+| OTA open-loop gain                          | 72 dB            | 73.8 dB        | ff_hot             | extracted OTA |
+| Closed-loop gain at +/-5 mV                 | 39.2 to 40.4 dB  | 39.78 to 39.89 dB | ss_hot, ff_hot  | extracted OTA |
+| Gain at full scale, every sample            | 39.2 to 40.4 dB  | 39.80 to 39.83 dB | ss_cold, samples 1 and 9 | extracted OTA |
+| Wake-up to 1 %                              | 50 us            | 42.2 us        | ss_hot             | extracted OTA |
+| Wake-up after the longer reset, every sample | 50 us           | 42.2 us        | ss_cold, sample 5  | extracted OTA |
+| Gain read after wake-up                     | 39.2 to 40.4 dB  | 39.78 to 39.89 dB | ss_hot, ff_hot  | extracted OTA |
+| Gain read in the second of two windows      | 39.2 to 40.4 dB  | 39.88 dB       | tt                 | extracted OTA |
+| Active power                                | 60 uW            | 42.7 uW        | tt                 | extracted OTA |
+| Input-pair gm over its typical value        | 0.75 to 1.25     | 0.88 to 1.16   | ss_hot, ff_hot     | extracted OTA |
+| Test-mode gain less normal gain             | 0.5 dB           | 0.40 dB        | ff_hot             | extracted OTA |
+| Phase margin, differential loop             | 45 deg           | 88.2 deg       | ff_hot             | extracted OTA |
+| Phase margin, common-mode loop (ATEST load) | 45 deg           | 56.2 deg       | ff_hot             | extracted OTA |
+| Reference start-up                          | 10 us            | 2.6 us         | ss_cold            | schematic     |
+| CHin on-resistance at 0.54 V                | 2 kohm           | 1.52 kohm      | ss_cold            | schematic     |
+| Bias test current over I0/4 (ATEST load)    | 0.98 to 1.02     | 0.988 to 1.000 | ss_hot, ff_hot     | schematic     |
+| N+ area to substrate tie (LU.b)             | 20 um            | 10.1 um        | none               | layout        |
+| Wide-metal spacing violations               | 0                | 0              | none               | layout        |
+| Sequencer bench failures                    | 0                | 0              | none               | RTL           |
+| Outputs unknown after reset                 | 0                | 0              | none               | RTL           |
+
+Every locked transistor row is met at every corner, on the extracted OTA
+wherever the row holds fes_ota, and both stretch rows are met. The noise efficiency factor takes vn from
+the noise bench and Itot = 35.57 uA from the power bench at tt, with UT and
+4kT at 27 C. The model's gain row and the sequencer's flow rows are not
+measured, because those parts are not built; signoff/pending lists them
+with every other open item, among them the power-down current, which
+misses its 50 nA aim at ff_hot (465 nA, bias_op, schematic).
+
+![Layout of fes_ota](doc/fes_ota_layout.png)
+
+The drawn OTA core (doc/fes_ota_layout.png, drawn by `make layout-png` from
+the GDS that `make layout` builds) is 72,892 um2 and passes the kit's DRC
+and LVS in the run above. The input pair sits common-centroid and
+interdigitated with dummies inside its guard ring, with the loads, the
+second stage and the CMFB placed in pairs about the vertical axis.
+
+The crossings of the specification's ranges are not locked corners, so
+`make crossings` runs them outside the sign-off configuration, on the
+schematic (configuration crossings/crossings.toml, 35 runs, one for each
+block bench and crossing). Every run completed and every row met its limit
+in the last run; design notes, section 5, gives each figure's range.
+
+| Crossing      | MOS | Supply | Temperature | rppd and cap_cmim |
+|---------------|-----|--------|-------------|-------------------|
+| ss_cold_typ   | ss  | 1.08 V | -40 C       | typical           |
+| ff_hot_low    | ff  | 1.08 V | 85 C        | typical           |
+| ff_cold_high  | ff  | 1.32 V | -40 C       | typical           |
+| ss_bcs_cold   | ss  | 1.08 V | -40 C       | bcs               |
+| ff_wcs_hot    | ff  | 1.32 V | 85 C        | wcs               |
+
+The whole `.ci/run` of that clone took 21.6 minutes on 8 cores and 156
+CPU-minutes (the user time of `time bash .ci/run`), under the 200
+CPU-minutes that keep it within 120 minutes on 2 cores. The first whole
+run on the extracted OTA took 33.7 minutes and 249 CPU-minutes; design
+notes, section 3.10, says how the benches were shortened.
 
 ## 5. Use
 
