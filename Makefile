@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml signoff/wip_%,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-png test signoff wake strobe_reset sim rules crossings clean
+.PHONY: all rtl layout layout-png plots test signoff wake strobe_reset sim rules crossings clean
 
 all: rtl
 
@@ -28,6 +28,12 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/fes_ota.gds doc/fes_ota_layout.png
+
+# ---- datasheet curves from a whole sign-off run (matplotlib) ----
+RUN ?= build/signoff/feschop/spec
+
+plots:
+	$(PYTHON) doc/plots/plot_curves.py $(RUN) doc
 
 # ---- project tests ----
 test: rtl

@@ -49,5 +49,10 @@ let folded = (s[0] + s[2]/9 + s[4]/25 + s[6]/49 + s[8]/81)/(1 + 1/9 + 1/25 + 1/4
 let vn_100k_nv = inoise_spectrum[0]*1e9
 let vn_white_nv = sqrt(folded)*1e9
 print vn_100k_nv vn_white_nv
+
+* density of the held amplifier for the datasheet
+noise v(outp,outn) vsig dec 10 1 10meg
+setplot noise3
+wrdata density.dat inoise_spectrum
 .endc
 .end

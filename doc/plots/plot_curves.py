@@ -1,0 +1,183 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# plot_curves.py   datasheet curves from a sign-off run
+# ----------------------------------------------------------------------
+"""Usage: plot_curves.py RUN_SPEC_FOLDER OUT_FOLDER
+
+RUN_SPEC_FOLDER is the spec folder of a sign-off run of
+signoff/feschop.toml (build/signoff/feschop/spec after `signoff run`).
+Writes wake_up.png, noise_density.png and offset_ripple.png."""
+
+import pathlib
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "benches"))
+
+import fesmeas  # noqa: E402
+from fesmeas import MeasurementError  # noqa: E402
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+WAKE_VECTORS = ["outd", "sumcm", "rst", "outp", "outn", "pairvsd"]
+FIGURE_SIZE = (6.0, 3.4)
+DPI = 90
+
+
+def figures(path):
+    """name = number lines of a run log."""
+    found = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def need(found, name, path):
+    if name not in found:
+        raise MeasurementError(f"{path}: no {name}")
+    return found[name]
+
+
+# ----------------------------------------------------------------------
+# Wake-up at the slowest corner
+# ----------------------------------------------------------------------
+def plot_wake(spec, out):
+    slowest, slowest_time = None, -1.0
+    for corner in CORNERS:
+        log = spec / "wake" / corner / "post.log"
+        value = need(figures(log), "t_wake_us", log)
+        if value > slowest_time:
+            slowest, slowest_time = corner, value
+
+    folder = spec / "wake" / slowest
+    params = fesmeas.read_params(folder / "params.txt", ["t_rel_a", "t_period"])
+    time, wave = fesmeas.read_wrdata(folder / "wave.dat", WAKE_VECTORS)
+    release, period = params["t_rel_a"], params["t_period"]
+    stop = release + 11 * period
+    grid, average = fesmeas.sliding_average(time, wave["outd"], period, release, period / 50)
+    final = fesmeas.period_average(time, wave["outd"], stop, period)
+
+    keep = (time >= release - period) & (time <= stop)
+    shown = (grid <= stop)
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    axes.plot((time[keep] - release) * 1e6, wave["outd"][keep], lw=0.5, color="0.65",
+              label="OUTP - OUTN")
+    axes.plot((grid[shown] - release) * 1e6, average[shown], lw=1.4, color="C0",
+              label="one-period average")
+    for edge in (0.99, 1.01):
+        axes.axhline(final * edge, lw=0.7, ls="--", color="C3")
+    axes.axvline(slowest_time, lw=0.8, color="C2", label=f"t_wake {slowest_time:.1f} us")
+    axes.axvline(50, lw=0.8, ls=":", color="k", label="50 us budget")
+    axes.set_xlabel("time after PD falls (us)")
+    axes.set_ylabel("differential output (V)")
+    axes.set_title(f"Wake-up, 5 mV input, {slowest}, longer reset", fontsize=9)
+    axes.legend(fontsize=7, loc="lower right")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "wake_up.png", dpi=DPI)
+    plt.close(figure)
+    return slowest, slowest_time
+
+
+# ----------------------------------------------------------------------
+# Input noise density, choppers held
+# ----------------------------------------------------------------------
+def read_density(path):
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 or len(data) < 10:
+        raise MeasurementError(f"{path}: not a two-column density record")
+    return data[:, 0], data[:, 1]
+
+
+def plot_noise(spec, out):
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    for index, corner in enumerate(CORNERS):
+        folder = spec / "noise" / corner
+        frequency, density = read_density(folder / "density.dat")
+        white = need(figures(folder / "run.log"), "vn_white_nv", folder / "run.log")
+        axes.loglog(frequency, density * 1e9, lw=1.0, color=f"C{index}", label=corner)
+        axes.axhline(white, lw=0.8, ls="--", color=f"C{index}")
+    axes.axhline(40, lw=0.8, color="k", label="40 nV/rtHz limit")
+    axes.axvline(100e3, lw=0.6, ls=":", color="0.4")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise (nV/rtHz)")
+    axes.set_title("Held amplifier; dashed: white level after chopper folding", fontsize=9)
+    axes.legend(fontsize=7, loc="upper right")
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out / "noise_density.png", dpi=DPI)
+    plt.close(figure)
+
+
+# ----------------------------------------------------------------------
+# Residual offset and ripple of every sample
+# ----------------------------------------------------------------------
+def sample_figures(bench_folder, corner, names):
+    """Figures of every sample folder of one corner, as sets."""
+    sets = {name: [] for name in names}
+    for folder in sorted(bench_folder.glob(f"{corner}_sample_*")):
+        log = folder / "post.log" if (folder / "post.log").exists() else folder / "run.log"
+        found = figures(log)
+        for name in names:
+            sets[name].append(need(found, name, log))
+    return {name: np.array(values) for name, values in sets.items()}
+
+
+def plot_offset(spec, out):
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7.0, 3.2))
+    for index, corner in enumerate(CORNERS):
+        transistors = sample_figures(spec / "offset", corner, ["vos_uv", "ripple_peak_v"])
+        if len(transistors["vos_uv"]) == 0:
+            raise MeasurementError(f"no offset samples at {corner}")
+        rank = np.arange(1, len(transistors["vos_uv"]) + 1)
+        left.plot(rank, np.sort(transistors["vos_uv"]), "o-", ms=3, lw=0.8,
+                  color=f"C{index}", label=corner)
+        right.plot(rank, np.sort(transistors["ripple_peak_v"]) * 1e3, "o-", ms=3, lw=0.8,
+                   color=f"C{index}", label=f"{corner}")
+        model_folder = spec / "model"
+        if model_folder.exists():
+            model = sample_figures(model_folder, corner, ["ripple_peak_v"])["ripple_peak_v"]
+            if len(model):
+                right.plot(np.arange(1, len(model) + 1), np.sort(model) * 1e3, "x--", ms=4,
+                           lw=0.6, color=f"C{index}")
+    left.set_xlabel("sample, sorted")
+    left.set_ylabel("residual input offset (uV)")
+    left.set_ylim(-50, 50)
+    left.axhline(0, lw=0.5, color="k")
+    right.set_xlabel("sample, sorted")
+    right.set_ylabel("output ripple peak (mV)")
+    right.set_title("o transistors, x model (sorted sets)", fontsize=8)
+    for axes in (left, right):
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(out / "offset_ripple.png", dpi=DPI)
+    plt.close(figure)
+
+
+def main(argv):
+    if len(argv) != 3:
+        print(__doc__, file=sys.stderr)
+        return 2
+    spec, out = pathlib.Path(argv[1]), pathlib.Path(argv[2])
+    out.mkdir(parents=True, exist_ok=True)
+    try:
+        corner, value = plot_wake(spec, out)
+        plot_noise(spec, out)
+        plot_offset(spec, out)
+    except (MeasurementError, OSError, ValueError) as error:
+        print(f"plot_curves.py: {error}", file=sys.stderr)
+        return 1
+    print(f"wake-up plotted at {corner} ({value:g} us)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
