@@ -53,7 +53,12 @@ XT3CH VBP VA  VD3 VSS sg13_lv_nmos w=10u l=2u ng=1
 
 * R, two unit segments (about 60 kohm)
 XR1   VR  VRM VSS rppd w=0.5u l=58u
-XR2   VRM VSS VSS rppd w=0.5u l=58u
+XR2   VRM VRB VSS rppd w=0.5u l=58u
+
+* The clamp holds VBP at VDD in power-down, which left the eight T3 and T3C
+* copies leaking about 450 nA at ff_hot. MRS opens the foot of R instead.
+* Its 0.1 kohm or so is under 0.2 % of R.
+XMRS  VRB PDB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
 * ----------------------------------------------------------------
 * start-up

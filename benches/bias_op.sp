@@ -93,7 +93,9 @@ let ipd_na = ipd*1e9
 
 * normal operation
 let rref = v(rr)/1u
-let iref = v(xdut.vr)/rref
+* R's foot switch is outside the resistor, so its drop is left out
+let vres = v(xdut.vr) - v(xdut.vrb)
+let iref = vres/rref
 meas tran i0 avg iref from=100u to=110u
 meas tran iup avg i(vup) from=100u to=110u
 meas tran iun avg i(vun) from=100u to=110u
@@ -117,8 +119,8 @@ meas tran vcmi_source avg v(vcmi) from=138u to=140u
 let vcmi_rout_kohm = (vcmi_source - vcmi_sink)/0.4u/1e3
 
 * reference current at vdd + 0.12 V and vdd - 0.12 V
-meas tran vrhi avg v(xdut.vr) from=165u to=170u
-meas tran vrlo avg v(xdut.vr) from=195u to=200u
+meas tran vrhi avg vres from=165u to=170u
+meas tran vrlo avg vres from=195u to=200u
 let i0_vhi_ua = vrhi/rref_avg*1e6
 let i0_vlo_ua = vrlo/rref_avg*1e6
 

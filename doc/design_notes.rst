@@ -36,8 +36,19 @@ bias_op).
 The VCMI follower leaks about 6 nA a device with zero gate-source voltage,
 which kept the power-down current well above the 50 nA aim. VN is clamped to
 VSS in power-down and the follower's drain is opened by its own switch. The
-power-down current is 35 nA at tt and 465 nA at ff_hot (bench bias_op),
-which is still above the aim at the hot corner.
+power-down current was then 35 nA at tt and 465 nA at ff_hot (bench
+bias_op, schematic). At ff_hot nearly all of it ran through the clamp that
+holds VBP at VDD and on through the eight T3C and T3 copies into R, about
+56 nA a copy, although their gates sit at VSS (scratch operating point of
+fes_bias at ff_hot, PD high). A PMOS switch between VBP and the T3C drains
+cut it to 18 nA but took I0 2 % low at ss_cold, where VBP is only 0.56 V
+and the switch barely turns on. An NMOS switch (MRS) at the foot of R,
+driven by PDB, now opens the path. It adds about 0.1 kohm to R, so I0 falls
+by 0.1 %, and bias_op reads V(R) across the resistor alone. The power-down
+current of fes_bias is now 0.5 nA at tt and 26 nA at ff_hot (bias_op,
+schematic), and that of the whole IP 13 nA at tt and 36 nA at ss_hot
+(power bench, extracted OTA). I0, the test copy and the start-up time moved
+by at most 0.1 %, 0.001 and -0.3 us.
 
 1.4 No start at ss_cold
 -----------------------
