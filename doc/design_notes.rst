@@ -293,9 +293,15 @@ bench missed it because its reference model repeated the same detector.
 The previous sample now counts as high unless it was taken on an edge that
 left the sequencer in normal mode. The same run now reads busy_rises 0,
 490.7 mV and 39.84 dB (``make strobe_reset``, tt, schematic, first-cut
-OTA). The bench's reference model now follows the operating rules of the
-README event by event, and places strobes 1 ns and half a period either
-side of each edge of both reset lengths, and at ten points of a sequence.
+OTA). The logic bench now judges every CLK edge, every PD change and every
+output change against a reference model of its own, written from the
+operating rules of the README. Its strobes rise at every eighth of a
+period and near each edge of the wake reset for three release timings,
+in every period of a sequence, and held high across whole sequences. PD
+rises in every state and count, CLK stops for 3 to 10 periods in every
+state and count, and a seeded run of 20,000 periods mixes all of these.
+It checks 45,918 cycles and 1,568 sequences with no failure (logic bench,
+RTL), and 16,129 failures on a copy with the strobe_level fault applied.
 
 4.2 Return to normal mode from any state
 ----------------------------------------
