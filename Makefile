@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml signoff/wip_%,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-png test signoff wake strobe_reset sim rules crossings clean
+.PHONY: all rtl layout layout-png test signoff wake strobe_reset sim rules crossings flow clean
 
 all: rtl
 
@@ -52,6 +52,10 @@ sim: rtl
 # ---- own kit-rule script on the drawn OTA ----
 rules:
 	bash benches/layout_rules.sh
+
+# ---- sequencer through the OpenROAD flow, gate netlist in Icarus ----
+flow:
+	bash flow/run_flow.sh
 
 # ---- block benches at the range crossings, outside CI ----
 crossings:
