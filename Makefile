@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml signoff/wip_%,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-png test signoff wake strobe_reset sim rules crossings flow clean
+.PHONY: all rtl layout layout-png test signoff wake strobe_reset sim rules crossings flow flow-window clean
 
 all: rtl
 
@@ -56,6 +56,14 @@ rules:
 # ---- sequencer through the OpenROAD flow, gate netlist in Icarus ----
 flow:
 	bash flow/run_flow.sh
+
+# ---- window bench at tt on the routed sequencer's kit cells, outside CI ----
+GATE_NETLIST := build/flow/orfs/results/ihp-sg13g2/fes_ctrl/base/6_final.v
+
+flow-window: flow layout
+	$(PYTHON) flow/gate_window.py $(GATE_NETLIST) build/flow_window
+	$(SIGNOFF) sim build/flow_window/window_gates.toml window --corner tt --samples 0 -j 1 \
+		--out build/signoff/flow_window
 
 # ---- block benches at the range crossings, outside CI ----
 crossings:

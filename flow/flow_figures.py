@@ -2,14 +2,6 @@
 # ----------------------------------------------------------------------
 # flow_figures.py   fes_ctrl flow reports read into bench figures
 # ----------------------------------------------------------------------
-"""Reads what the OpenROAD flow and the gate-level bench wrote.
-
-    flow_figures.py flops NETLIST INCLUDE     state flops, forcing tasks
-    flow_figures.py figures SLACK ROUTE_JSON ROUTE_DRC GATE_LOG
-
-A report that is missing or a line that does not parse raises FlowError,
-and the command exits with status 1."""
-
 import json
 import math
 import pathlib
@@ -20,6 +12,7 @@ STATE_BITS = 3
 FLOP_CELLS = ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dfrbpq_1", "sg13g2_dfrbpq_2")
 SLACK_NAMES = ("setup_slack_slow", "setup_slack_fast", "hold_slack_slow", "hold_slack_fast")
 ROUTE_KEY = "detailedroute__route__drc_errors"
+USAGE = "usage: flow_figures.py flops NETLIST INCLUDE | figures SLACK ROUTE_JSON ROUTE_DRC GATE_LOG"
 
 INSTANCE = re.compile(r"\b(sg13g2_\w+)\s+(\\\S+|[A-Za-z_]\w*)\s*\((.*?)\)\s*;", re.S)
 PIN = re.compile(r"\.(\w+)\s*\(\s*(\\\S+\s|[^()\s]*)\s*\)")
@@ -27,6 +20,7 @@ REGISTER = re.compile(r"^\\?(state|count)\[(\d+)\]\$_DFF_P([PN])([01])_$")
 FIGURE = re.compile(r"^([a-z_]+) = (-?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?)$")
 
 
+# A missing report or an unparsed line is a failed run, never a zero
 class FlowError(Exception):
     pass
 
@@ -190,7 +184,7 @@ def main(argv):
             for name, value in figures(*argv[2:]):
                 print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
         else:
-            print(__doc__, file=sys.stderr)
+            print(USAGE, file=sys.stderr)
             return 2
     except FlowError as error:
         print(f"flow_figures.py: {error}", file=sys.stderr)
