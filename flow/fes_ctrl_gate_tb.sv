@@ -215,6 +215,28 @@ module fes_ctrl_gate_tb;
         sequence_case("sequence after a held strobe", 0, 0);
     endtask
 
+    // A strobe that rises inside the wake reset starts nothing either
+    task automatic reset_strobe_case();
+        cases = cases + 1;
+        pd = 1'b1;
+        tstb = 1'b0;
+        #(PERIOD * 1.6);
+        pd = 1'b0;
+        next_edge();
+        expect_levels(RESET_LEVELS, "strobe in the wake reset, first edge");
+        tstb = 1'b1;
+        repeat (4) begin
+            next_edge();
+            expect_levels(NORMAL_LEVELS, "strobe in the wake reset");
+        end
+        tstb = 1'b0;
+        repeat (3) begin
+            next_edge();
+            expect_levels(NORMAL_LEVELS, "strobe in the wake reset, low again");
+        end
+        sequence_case("sequence after a strobe in the reset", 0, 0);
+    endtask
+
     // ------------------------------------------------------------------
     // Stimulus
     // ------------------------------------------------------------------
@@ -245,6 +267,7 @@ module fes_ctrl_gate_tb;
         sequence_case("sequence, strobe in the closing reset", 15, 19);
         sequence_case("sequence, back to back", 0, 0);
         held_strobe_case();
+        reset_strobe_case();
 
         $display("gate_cases = %0d", cases);
         $display("return_periods_max = %0d", longest);
