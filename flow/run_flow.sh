@@ -56,7 +56,8 @@ iverilog -g2012 -I "$out/gate" -o "$out/gate/fes_ctrl_gate_tb" flow/fes_ctrl_gat
 vvp -n "$out/gate/fes_ctrl_gate_tb" > "$out/gate/gate.log" || fail "gate bench stopped"
 
 # ---- figures ----
+figures=$(python3 flow/flow_figures.py figures "$reports/7_slack.rpt" "$logs/5_2_route.json" \
+    "$reports/5_route_drc.rpt" "$out/gate/gate.log") || fail "a flow report is missing or garbled"
 grep -h '^FAIL' "$out/gate/gate.log" | head -10 || true
 cat "$out/gate/flops.txt"
-python3 flow/flow_figures.py figures "$reports/7_slack.rpt" "$logs/5_2_route.json" \
-    "$reports/5_route_drc.rpt" "$out/gate/gate.log"
+echo "$figures"
