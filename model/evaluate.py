@@ -1,0 +1,69 @@
+# ----------------------------------------------------------------------
+# evaluate.py   model figures from one parameter set
+# ----------------------------------------------------------------------
+from . import gain, noise, offset, power, ripple, wake
+
+# ---- keys of a sample run: ripple against swing ----
+RIPPLE_KEYS = [
+    "f_chop_hz", "cin_f", "cfb_f", "cp_f", "gbw_hz",
+    "vos_ota_v", "swing_high_v", "swing_low_v", "full_scale_out_v",
+]
+
+# ---- keys of a nominal run ----
+REQUIRED = RIPPLE_KEYS + [
+    "duty", "vdd_v", "a0_v_per_v", "cgd_net_f", "a1_v_per_v",
+    "r_bridge_ohm", "r_chin_ohm", "c_in_charge_f", "r_chfb_ohm", "c_fb_charge_f",
+    "vos_stage2_v", "vn_white_v_per_rthz", "vn_corner_hz",
+    "reset_max_s", "bias_start_s", "settle_tolerance",
+    "i_active_a", "i_powerdown_a", "awake_s", "window_s",
+]
+
+
+def evaluate_ripple(p):
+    period = 1.0 / p["f_chop_hz"]
+    # The first stage's gain has fallen to a few tens at the loop's
+    # crossover, so the pair's Miller term is left out of the loop's beta.
+    beta = gain.feedback_factor(p["cin_f"], p["cfb_f"], p["cp_f"])
+    tau = ripple.loop_time_constant(beta, p["gbw_hz"])
+    peak = ripple.ripple_peak(p["vos_ota_v"], beta, period, tau)
+    margin = ripple.swing_margin(p["swing_high_v"], p["swing_low_v"], p["full_scale_out_v"], peak)
+    return {"beta": beta, "tau_s": tau, "ripple_peak_v": peak, "swing_margin_v": margin}
+
+
+def evaluate(p):
+    figures = evaluate_ripple(p)
+    f_chop = p["f_chop_hz"]
+    period = 1.0 / f_chop
+
+    # ---- gain ----
+    held = gain.held_gain(p["cin_f"], p["cfb_f"], p["cp_f"], p["a0_v_per_v"],
+                          p["cgd_net_f"], p["a1_v_per_v"])
+    input_loss = gain.switched_capacitor_loss(f_chop, p["r_bridge_ohm"] + p["r_chin_ohm"],
+                                              p["c_in_charge_f"])
+    feedback_loss = gain.switched_capacitor_loss(f_chop, p["r_chfb_ohm"], p["c_fb_charge_f"])
+    chopped = gain.chopped_gain(held, input_loss, feedback_loss)
+    figures.update({
+        "held_gain_db": gain.to_db(held),
+        "input_loss": input_loss,
+        "feedback_loss": feedback_loss,
+        "gain_db": gain.to_db(chopped),
+    })
+
+    # ---- residual offset ----
+    terms = [offset.stage2_offset(p["vos_stage2_v"]),
+             offset.duty_offset(p["vos_ota_v"], p["duty"])]
+    figures["vos_residual_v"] = offset.residual_offset(terms)
+
+    # ---- noise ----
+    figures["vn_chopped_v_per_rthz"] = float(noise.chopped_density(
+        [10.0], p["vn_white_v_per_rthz"], p["vn_corner_hz"], f_chop)[0] ** 0.5)
+
+    # ---- wake-up ----
+    figures["t_wake_s"] = wake.wake_time(p["reset_max_s"], p["bias_start_s"],
+                                         figures["tau_s"], period, p["settle_tolerance"])
+
+    # ---- power ----
+    figures["p_active_w"] = p["vdd_v"] * p["i_active_a"]
+    figures["p_window_w"] = power.window_power(p["vdd_v"], p["i_active_a"], p["i_powerdown_a"],
+                                               p["awake_s"], p["window_s"])
+    return figures
