@@ -197,6 +197,7 @@ echo "vod_p1 = $&vod_p1"
 echo "idd_held = $&idd_held"
 echo "c_same = $&c_same"
 echo "c_cross = $&c_cross"
+echo "gm1 = $&gm1"
 
 * ---- signal through the held amplifier ----
 ac dec 10 10 10meg
@@ -213,6 +214,21 @@ meas ac c_unit find c_unit_ac at=1k
 meas ac c_in_charge find c_in_ac at=1k
 meas ac r_chin find r_chin_ac at=1meg
 meas ac gbw find gbw_ac at=20k
+let vs_ac = v(sp) - v(sn)
+let vd_ac = v(xota.d1p) - v(xota.d1n)
+let vg_ac = v(xota.g2p) - v(xota.g2n)
+let vs_re_ac = real(vs_ac)
+let vs_im_ac = imag(vs_ac)
+let vd_re_ac = real(vd_ac)
+let vd_im_ac = imag(vd_ac)
+let vg_re_ac = real(vg_ac)
+let vg_im_ac = imag(vg_ac)
+meas ac vs_re find vs_re_ac at=1meg
+meas ac vs_im find vs_im_ac at=1meg
+meas ac vd_re find vd_re_ac at=1meg
+meas ac vd_im find vd_im_ac at=1meg
+meas ac vg_re find vg_re_ac at=1meg
+meas ac vg_im find vg_im_ac at=1meg
 echo "a0 = $&a0"
 echo "a1 = $&a1"
 echo "a1_10k = $&a1_10k"
@@ -220,6 +236,12 @@ echo "c_unit = $&c_unit"
 echo "c_in_charge = $&c_in_charge"
 echo "r_chin = $&r_chin"
 echo "gbw = $&gbw"
+echo "vs_re = $&vs_re"
+echo "vs_im = $&vs_im"
+echo "vd_re = $&vd_re"
+echo "vd_im = $&vd_im"
+echo "vg_re = $&vg_re"
+echo "vg_im = $&vg_im"
 
 * ---- feedback factor from a probe at the Cfb network ----
 alter vsigp acmag=0
@@ -364,21 +386,22 @@ echo "r_lo = $&r_lo"
 
 
 def cap_lines(devices):
-    """Control lines that sum the pair's gate capacitance to each drain side.
+    """Control lines that sum the pair's gm and gate capacitances, one side.
 
     c_same: gate to its own drain (INP to D1P).  c_cross: gate to the
     other side through the neutralisation devices (INP to D1N).
     """
-    lines = ["let c_same = 0", "let c_cross = 0"]
+    lines = ["let c_same = 0", "let c_cross = 0", "let gm1 = 0"]
     for pin in ("INP", "INN"):
         for device, _ in devices[pin]["pair"]:
             probe = f"@n.xota.{device}.nsg13_lv_pmos"
             lines.append(f"let c_same = c_same + {probe}[cgd] + {probe}[cgdol]")
+            lines.append(f"let gm1 = gm1 + {probe}[gm]")
         for device, _ in devices[pin]["neutral"]:
             probe = f"@n.xota.{device}.nsg13_lv_pmos"
             lines.append(f"let c_cross = c_cross + {probe}[cgd] + {probe}[cgdol]"
                          f" + {probe}[cgs] + {probe}[cgsol]")
-    lines += ["let c_same = c_same/2", "let c_cross = c_cross/2"]
+    lines += ["let c_same = c_same/2", "let c_cross = c_cross/2", "let gm1 = gm1/2"]
     return "\n".join(lines)
 
 
@@ -477,7 +500,7 @@ def block_parameters(folder, header, netlist, with_noise):
 
     figures = ["vid_p1", "vod_p1", "idd_held", "c_same", "c_cross", "a0", "a1", "a1_10k",
                "c_unit", "c_in_charge", "r_chin", "gbw", "ctot_rel", "c_fb_charge", "r_chfb",
-               "vid_p2", "vod_p2"]
+               "vid_p2", "vod_p2", "gm1", "vs_re", "vs_im", "vd_re", "vd_im", "vg_re", "vg_im"]
     if with_noise:
         figures += ["f_100k", "f_316k", "vn_100k", "vn_316k"]
     deck = BLOCKS.format(header=header, netlist=netlist, bridge_arm="5k",
@@ -499,6 +522,9 @@ def block_parameters(folder, header, netlist, with_noise):
     total_10k = held["ctot_rel"] * cfb
     cp = total_10k - cgd_net * held["a1_10k"] - cin - cfb
 
+    # first-stage output capacitance, from the currents at D1 at 1 MHz
+    c_d1 = first_stage_capacitance(held, cgd_net)
+
     # offsets, P1 and P2
     vos_p1 = held["vod_p1"] / held["a0"] - held["vid_p1"]
     vos_p2 = held["vod_p2"] / -held["a0"] - held["vid_p2"]
@@ -511,6 +537,8 @@ def block_parameters(folder, header, netlist, with_noise):
         "cgd_net_f": cgd_net,
         "a1_v_per_v": held["a1"],
         "a0_v_per_v": held["a0"],
+        "gm1_s": held["gm1"],
+        "c_d1_f": c_d1,
         "gbw_hz": held["gbw"],
         "vos_ota_v": (vos_p1 + vos_p2) / 2,
         "vos_stage2_v": (vos_p1 - vos_p2) / 2,
@@ -534,6 +562,32 @@ def block_parameters(folder, header, netlist, with_noise):
         params["vn_white_v_per_rthz"] = math.sqrt(white_sq)
         params["vn_corner_hz"] = max(0.0, held["vn_100k"] ** 2 * low / white_sq - low)
     return params, extra
+
+
+def first_stage_capacitance(held, cgd_net, frequency=1e6):
+    """Differential capacitance that CHmid reverses at each edge.
+
+    KCL at the first-stage outputs, with V_S, V_D and V_G2 the differential
+    voltages of the gates, D1 and the second-stage gates:
+
+    -gm1 V_S + jw Cgd_net V_S - V_D (1/R1 + jw C_D1) = (V_D - V_G2) / R_mid
+
+    R1 = A1 / gm1 comes from DC.  The real and imaginary parts give R_mid
+    and C_D1.
+    """
+    omega = 2 * math.pi * frequency
+    gate = complex(held["vs_re"], held["vs_im"])
+    drain = complex(held["vd_re"], held["vd_im"])
+    second = complex(held["vg_re"], held["vg_im"])
+    known = -held["gm1"] * gate + 1j * omega * cgd_net * gate - drain * held["gm1"] / held["a1"]
+    across = drain - second
+    # across g_mid + j w C_D1 drain = known
+    matrix = np.array([[across.real, -omega * drain.imag], [across.imag, omega * drain.real]])
+    conductance, capacitance = np.linalg.solve(matrix, [known.real, known.imag])
+    if not conductance > 0 or not capacitance > 0:
+        raise MeasurementError(f"first-stage output gives R_mid {1 / conductance:g} ohm and "
+                               f"C_D1 {capacitance:g} F")
+    return float(capacitance)
 
 
 def swing_parameters(folder, header, netlist, vdd):
@@ -583,7 +637,7 @@ def main():
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
         header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        seed = os.environ["SIGNOFF_SEED"]
+        seed = os.environ["SIGNOFF_SEED"] or "none"
     except (KeyError, OSError) as error:
         print(f"model_bench.py: {error}", file=sys.stderr)
         return 1
@@ -633,7 +687,10 @@ def main():
             print_figure("a0_db", 20 * math.log10(read["a0_v_per_v"]))
             print_figure("cp_pf", read["cp_f"] * 1e12)
             print_figure("cgd_net_ff", read["cgd_net_f"] * 1e15)
-            print_figure("held_gain_db", result["held_gain_db"])
+            print_figure("c_d1_pf", read["c_d1_f"] * 1e12)
+            print_figure("a1_held", read["a1_v_per_v"])
+            print_figure("a1_chopped", result["a1_chopped"])
+            print_figure("settled_gain_db", result["settled_gain_db"])
             print_figure("input_loss_pct", result["input_loss"] * 100)
             print_figure("feedback_loss_pct", result["feedback_loss"] * 100)
             print_figure("gain_ref_db", gain_ref)

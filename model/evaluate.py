@@ -11,7 +11,7 @@ RIPPLE_KEYS = [
 
 # ---- keys of a nominal run ----
 REQUIRED = RIPPLE_KEYS + [
-    "duty", "vdd_v", "a0_v_per_v", "cgd_net_f", "a1_v_per_v",
+    "duty", "vdd_v", "a0_v_per_v", "cgd_net_f", "a1_v_per_v", "gm1_s", "c_d1_f",
     "r_bridge_ohm", "r_chin_ohm", "c_in_charge_f", "r_chfb_ohm", "c_fb_charge_f",
     "vos_stage2_v", "vn_white_v_per_rthz", "vn_corner_hz",
     "reset_max_s", "bias_start_s", "settle_tolerance",
@@ -36,14 +36,16 @@ def evaluate(p):
     period = 1.0 / f_chop
 
     # ---- gain ----
-    held = gain.held_gain(p["cin_f"], p["cfb_f"], p["cp_f"], p["a0_v_per_v"],
-                          p["cgd_net_f"], p["a1_v_per_v"])
+    a1 = gain.chopped_first_stage_gain(p["a1_v_per_v"], p["gm1_s"], f_chop, p["c_d1_f"])
+    a0 = p["a0_v_per_v"] * a1 / p["a1_v_per_v"]
+    held = gain.held_gain(p["cin_f"], p["cfb_f"], p["cp_f"], a0, p["cgd_net_f"], a1)
     input_loss = gain.switched_capacitor_loss(f_chop, p["r_bridge_ohm"] + p["r_chin_ohm"],
                                               p["c_in_charge_f"])
     feedback_loss = gain.switched_capacitor_loss(f_chop, p["r_chfb_ohm"], p["c_fb_charge_f"])
     chopped = gain.chopped_gain(held, input_loss, feedback_loss)
     figures.update({
-        "held_gain_db": gain.to_db(held),
+        "a1_chopped": a1,
+        "settled_gain_db": gain.to_db(held),
         "input_loss": input_loss,
         "feedback_loss": feedback_loss,
         "gain_db": gain.to_db(chopped),

@@ -31,6 +31,19 @@ def held_gain(cin, cfb, cp, a0, cgd_net=0.0, a1=0.0):
     return (cin / cfb) / (1.0 + 1.0 / (a0 * beta))
 
 
+def chopped_first_stage_gain(a1, gm1, f_chop, c_d1):
+    """First-stage gain with CHmid reversing its outputs.
+
+    A1' = gm1 / (gm1 / A1 + 4 f_chop C_D1)
+
+    Each edge reverses the first-stage outputs, so the charge 2 V_D C_D1
+    is drawn twice a period.  To the first stage this is a resistance of
+    1 / (4 f_chop C_D1) beside its own output resistance A1 / gm1.  The
+    open-loop gain A0 falls in the same ratio.
+    """
+    return gm1 / (gm1 / a1 + 4.0 * f_chop * c_d1)
+
+
 def switched_capacitor_loss(f_chop, resistance, charge_capacitance):
     """Fraction of a plate's period-averaged level lost at the chopper edges.
 

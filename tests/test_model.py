@@ -91,6 +91,12 @@ def test_over_neutralised_pair_raises_gain():
     assert under < plain < over
 
 
+def test_chopped_first_stage_gain_known():
+    # R1 = 400 / 250 uS = 1.6 Mohm; 4 f C = 1 / 1.6 Mohm halves A1
+    assert gain.chopped_first_stage_gain(400, 250e-6, 100e3, 1.5625e-12) == pytest.approx(200)
+    assert gain.chopped_first_stage_gain(400, 250e-6, 100e3, 0.0) == pytest.approx(400)
+
+
 def test_switched_capacitor_loss_known():
     # 4 f R C = 4 * 100 kHz * 2.5 kohm * 10 pF
     assert gain.switched_capacitor_loss(100e3, 2.5e3, 10e-12) == pytest.approx(0.01)
@@ -299,6 +305,21 @@ def test_inet_capacitors_refuses_unequal_sides():
 def test_inet_capacitors_refuses_missing_cell():
     with pytest.raises(MeasurementError, match="no subcircuit"):
         model_bench.inet_capacitors(INET.replace("fes_inet", "other"))
+
+
+def test_first_stage_capacitance_recovered():
+    omega = 2 * math.pi * 1e6
+    gm1, a1, cgd_net, r_mid, c_d1 = 250e-6, 400.0, -80e-15, 20e3, 1.6e-12
+    gate = 1e-3 + 2e-4j
+    second = -0.02 + 0.05j
+    # solve the KCL at D1 for its voltage
+    drain = ((-gm1 + 1j * omega * cgd_net) * gate + second / r_mid) / (gm1 / a1 + 1j * omega * c_d1 + 1 / r_mid)
+    held = {"gm1": gm1, "a1": a1, "vs_re": gate.real, "vs_im": gate.imag, "vd_re": drain.real,
+            "vd_im": drain.imag, "vg_re": second.real, "vg_im": second.imag}
+    assert model_bench.first_stage_capacitance(held, cgd_net) == pytest.approx(c_d1, rel=1e-9)
+    held["vd_re"], held["vd_im"] = -drain.real, -drain.imag
+    with pytest.raises(MeasurementError):
+        model_bench.first_stage_capacitance(held, cgd_net)
 
 
 def test_swing_edges_known(tmp_path):
