@@ -6,7 +6,8 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml signoff/wip_%,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-png test signoff wake strobe_reset sim rules crossings clean
+.PHONY: all rtl layout layout-png test signoff wake strobe_reset sim rules crossings clean \
+        model-noise model-linearity model-power
 
 all: rtl
 
@@ -56,6 +57,24 @@ rules:
 # ---- block benches at the range crossings, outside CI ----
 crossings:
 	$(PYTHON) crossings/run_crossings.py
+
+# ---- model records, outside CI ----
+# Each corner's parameters come from a nominal run of the model bench.
+MODEL_RUNS    := build/model/runs
+MODEL_CORNERS := tt ss_cold ss_hot ff_hot
+
+$(MODEL_RUNS)/%.params:
+	$(SIGNOFF) sim signoff/feschop.toml model --corner $* --samples 0 -j 1 --out $(MODEL_RUNS)/$*
+	cp $(MODEL_RUNS)/$*/spec/model/$*/model_params.txt $@
+
+model-noise: rtl layout $(MODEL_RUNS)/tt.params
+	$(PYTHON) -m model.records noise $(MODEL_RUNS) build/model
+
+model-linearity: rtl layout $(MODEL_RUNS)/tt.params
+	$(PYTHON) -m model.records linearity $(MODEL_RUNS) build/model
+
+model-power: rtl layout $(foreach c,$(MODEL_CORNERS),$(MODEL_RUNS)/$(c).params)
+	$(PYTHON) -m model.records power $(MODEL_RUNS) build/model
 
 clean:
 	rm -rf build

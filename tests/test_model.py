@@ -349,3 +349,40 @@ def test_mismatch_header_is_recognised():
     assert not model_bench.is_mismatch(lib + "mos_tt\n")
     with pytest.raises(MeasurementError):
         model_bench.is_mismatch(".temp 27\n")
+
+
+# ----------------------------------------------------------------------
+# Ripple comparison
+# ----------------------------------------------------------------------
+from model import compare_ripple  # noqa: E402
+
+
+def write_runs(folder, log_name, values):
+    for name, value in values.items():
+        run = folder / name
+        run.mkdir(parents=True)
+        (run / log_name).write_text(f"vos_uv = 1.0\nripple_peak_v = {value}\n")
+
+
+@pytest.mark.parametrize("first, second", [(0.03, 0.01), (0.01, 0.03)])
+def test_ripple_sets_worst_and_spread(tmp_path, first, second):
+    write_runs(tmp_path / "spec" / "offset", "post.log",
+               {"tt_sample_1": first, "tt_sample_2": second, "ss_hot_sample_1": 0.02})
+    values = compare_ripple.sample_values(tmp_path / "spec" / "offset", "post.log")
+    assert sorted(values) == ["ss_hot", "tt"]
+    assert compare_ripple.summary(values["tt"]) == pytest.approx((0.03, 0.02, 2))
+
+
+def test_ripple_sets_refuse_garbled_log(tmp_path):
+    run = tmp_path / "tt_sample_1"
+    run.mkdir()
+    (run / "post.log").write_text("ripple_peak_v = 0.01\nripple_peak_v = 0.02\n")
+    with pytest.raises(ValueError, match="expected one"):
+        compare_ripple.sample_values(tmp_path, "post.log")
+    (run / "post.log").write_text("vos_uv = 1\n")
+    with pytest.raises(ValueError, match="expected one"):
+        compare_ripple.sample_values(tmp_path, "post.log")
+
+
+def test_ripple_comparison_fails_without_runs(tmp_path):
+    assert compare_ripple.main(["compare_ripple", str(tmp_path)]) == 1
