@@ -644,6 +644,10 @@ def main():
     try:
         spiceinit(folder)
         sample = is_mismatch(header)
+        # signoff sets SIGNOFF_SEED for a mismatch sample and leaves it
+        # empty in a nominal run, whose header still carries seed=1.
+        if sample != (seed != "none"):
+            raise MeasurementError(f"header and SIGNOFF_SEED ({seed}) disagree on mismatch")
         vdd = header_vdd(header)
         print(f"run: {'mismatch sample' if sample else 'nominal'}, seed {seed}, vdd {vdd:g} V")
 

@@ -54,7 +54,7 @@ def noise_record(root, out):
         f"| Held flicker corner | {corner:.0f} Hz |",
         f"| Chopped floor, 10 Hz to 1 kHz, from the record | {floor * 1e9:.2f} nV/rtHz |",
         f"| Input-referred rms, 0.1 Hz to 10 Hz, chopped record | {rms * 1e9:.1f} nV |",
-        f"| Same band, held amplifier, integrated density | {held_rms * 1e9:.1f} nV |",
+        f"| Same band, held amplifier, W^2 (1 + fc/f) extrapolated below 100 kHz | {held_rms * 1e9:.1f} nV |",
         "",
         f"Spectrum: {plot.name}.",
     ]
@@ -88,9 +88,11 @@ def spectrum_plot(frequency, density, white, corner, f_chop, path):
 # ----------------------------------------------------------------------
 # Linearity
 # ----------------------------------------------------------------------
-def open_loop_profile(swing_path, resistive_gain=100.0):
+def open_loop_profile(swing_path, low, high, resistive_gain=100.0):
     """OTA gain against the differential output, relative to its centre,
-    from the swing sweep of the same run (gain of 100 through resistors)."""
+    from the swing sweep of the same run (gain of 100 through resistors).
+
+    The sweep's slope s gives the loop gain A beta = 1 / (100/s - 1)."""
     data = np.loadtxt(swing_path)
     sweep, output = data[:, 0], data[:, 1]
     slope = np.gradient(output, sweep)
@@ -98,15 +100,22 @@ def open_loop_profile(swing_path, resistive_gain=100.0):
     with np.errstate(divide="ignore"):
         loop = 1.0 / (beta * (resistive_gain / slope - 1.0))
     centre = int(np.argmin(np.abs(output)))
+    # The slope's last digits scatter, so 1/A is smoothed by a polynomial
+    # between the swing edges, which lie beyond full scale on both sides.
+    inside = (output >= low) & (output <= high)
+    if inside.sum() < 10:
+        raise ValueError("too few sweep points inside the swing")
+    output = output[inside]
+    inverse = np.polyval(np.polyfit(output, loop[centre] / loop[inside], 4), output)
     order = np.argsort(output)
-    return output[order], (loop / loop[centre])[order]
+    return output[order], (1.0 / inverse)[order]
 
 
 def linearity_record(root, out):
     p, source = corner_parameters(root, "tt")
     figures = evaluate(p)
     swing_path = source.parent / "swing.dat"
-    levels, relative = open_loop_profile(swing_path)
+    levels, relative = open_loop_profile(swing_path, p["swing_low_v"], p["swing_high_v"])
 
     a1 = gain.chopped_first_stage_gain(p["a1_v_per_v"], p["gm1_s"], p["f_chop_hz"], p["c_d1_f"])
     a0 = p["a0_v_per_v"] * a1 / p["a1_v_per_v"]
