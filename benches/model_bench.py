@@ -27,6 +27,7 @@ SETTLE_TOLERANCE = 0.01
 WINDOW = 1e-3
 # The window bench powers down 10 us after the read at the 50 us budget.
 AWAKE = 60e-6
+BRIDGE_ARM = 5e3
 # Swing edge: the incremental gain has fallen 1 % below its small-signal value.
 SWING_DROP = 0.01
 
@@ -192,12 +193,12 @@ let vid_p1 = v(sp) - v(sn)
 let vod_p1 = v(outp) - v(outn)
 let idd_held = -i(vdd)
 {cap_lines}
-echo "vid_p1 = $&vid_p1"
-echo "vod_p1 = $&vod_p1"
-echo "idd_held = $&idd_held"
-echo "c_same = $&c_same"
-echo "c_cross = $&c_cross"
-echo "gm1 = $&gm1"
+print vid_p1
+print vod_p1
+print idd_held
+print c_same
+print c_cross
+print gm1
 
 * ---- signal through the held amplifier ----
 ac dec 10 10 10meg
@@ -229,19 +230,19 @@ meas ac vd_re find vd_re_ac at=1meg
 meas ac vd_im find vd_im_ac at=1meg
 meas ac vg_re find vg_re_ac at=1meg
 meas ac vg_im find vg_im_ac at=1meg
-echo "a0 = $&a0"
-echo "a1 = $&a1"
-echo "a1_10k = $&a1_10k"
-echo "c_unit = $&c_unit"
-echo "c_in_charge = $&c_in_charge"
-echo "r_chin = $&r_chin"
-echo "gbw = $&gbw"
-echo "vs_re = $&vs_re"
-echo "vs_im = $&vs_im"
-echo "vd_re = $&vd_re"
-echo "vd_im = $&vd_im"
-echo "vg_re = $&vg_re"
-echo "vg_im = $&vg_im"
+print a0
+print a1
+print a1_10k
+print c_unit
+print c_in_charge
+print r_chin
+print gbw
+print vs_re
+print vs_im
+print vd_re
+print vd_im
+print vg_re
+print vg_im
 
 * ---- feedback factor from a probe at the Cfb network ----
 alter vsigp acmag=0
@@ -255,26 +256,30 @@ let r_chfb_ac = real((v(outn_fb) - v(xinet.fp))/(-i(vprn)))
 meas ac ctot_rel find ctot_rel_ac at=10k
 meas ac c_fb_charge find c_fb_ac at=10k
 meas ac r_chfb find r_chfb_ac at=1meg
-echo "ctot_rel = $&ctot_rel"
-echo "c_fb_charge = $&c_fb_charge"
-echo "r_chfb = $&r_chfb"
-{noise_lines}
+print ctot_rel
+print c_fb_charge
+print r_chfb
+{nominal_lines}
+.endc
+.end
+"""
+
+NOMINAL = """
 * ---- operating point, P2 ----
 alterparam ph=0
 reset
 op
 let vid_p2 = v(sp) - v(sn)
 let vod_p2 = v(outp) - v(outn)
-echo "vid_p2 = $&vid_p2"
-echo "vod_p2 = $&vod_p2"
-.endc
-.end
-"""
+print vid_p2
+print vod_p2
 
-NOISE = """
 * ---- held amplifier noise ----
+alterparam ph=1
+reset
 alter vprp acmag=0
 alter vprn acmag=0
+alter vsign acmag=0
 alter vsigp acmag=1
 noise v(outp,outn) vsigp dec 10 100 1meg
 setplot previous
@@ -282,10 +287,10 @@ let f_100k = frequency[30]
 let f_316k = frequency[35]
 let vn_100k = inoise_spectrum[30]
 let vn_316k = inoise_spectrum[35]
-echo "f_100k = $&f_100k"
-echo "f_316k = $&f_316k"
-echo "vn_100k = $&vn_100k"
-echo "vn_316k = $&vn_316k"
+print f_100k
+print f_316k
+print vn_100k
+print vn_316k
 """
 
 SWING = """* model bench, output swing of the OTA
@@ -314,6 +319,48 @@ rfbn   outp inn 100meg
 dc vsw {start} {stop} {step}
 let vod = v(outp) - v(outn)
 wrdata swing.dat vod v(outp) v(outn)
+.endc
+.end
+"""
+
+INJECTION = """* model bench, input chopper charge injection
+{header}
+{netlist}
+.param tclk = {period}
+vdd    vdd  0 {{vdd}}
+vpd    pd   0 0
+vchen  chen 0 {{vdd}}
+vrst   rst  0 0
+vshrt  shrt 0 0
+vclk   clk_src 0 pulse(0 {{vdd}} {{tclk-0.5n}} 1n 1n {{0.5*tclk-1n}} {{tclk}})
+rclk   clk_src clk 1k
+xbias  vdd 0 pd vbp vbn vcmi itst fes_bias
+ritst  itst 0 1meg
+xclk   vdd 0 clk chen pd p1 p1b p2 p2b fes_clkgen
+
+* balanced bridge, its currents into the input pins
+vbtop  btop 0 {{vdd}}
+rbrup  btop inp {bridge_arm}
+rbrlo  inp  0   {bridge_arm}
+rrefup btop inn {bridge_arm}
+rreflo inn  0   {bridge_arm}
+vmp    inp  inp_ip 0
+vmn    inn  inn_ip 0
+
+* summing nodes held on VCMI and outputs on mid-rail, as the loop holds them
+xinet  vdd 0 inp_ip inn_ip sp sn outp outn vcmi p1 p1b p2 p2b rst shrt fes_inet
+vsp    sp   vcmi 0
+vsn    sn   vcmi 0
+voutp  outp 0 {{vdd/2}}
+voutn  outn 0 {{vdd/2}}
+
+.tran 1n {{4*tclk}} 0 20n
+.control
+save i(vmp) i(vmn) v(p1)
+run
+let i_diff = i(vmp) - i(vmn)
+let phase = v(p1)
+wrdata injection.dat i_diff phase
 .endc
 .end
 """
@@ -375,11 +422,11 @@ run
 let outd = v(outp) - v(outn)
 let i_ip = -i(vddip)
 wrdata gain.dat outd i_ip
-echo "t_rel = $&t_rel"
-echo "t_run = $&t_run"
-echo "t_flip = $&t_flip"
-echo "r_up = $&r_up"
-echo "r_lo = $&r_lo"
+print t_rel
+print t_run
+print t_flip
+print r_up
+print r_lo
 .endc
 .end
 """
@@ -419,7 +466,7 @@ def run_deck(folder, name, deck, figures):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                            text=True, timeout=1200)
+                            text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
@@ -431,7 +478,8 @@ def run_deck(folder, name, deck, figures):
             raise MeasurementError(f"{path.name}: {line.strip()}")
     values = {}
     for line in log.splitlines():
-        match = re.match(r"^(\w+) = (\S+)$", line.strip())
+        # print names a vector of another plot with that plot (const.t_rel)
+        match = re.match(r"^(?:\w+\.)?(\w+) = (\S+)$", line.strip())
         if match and match.group(1) in figures:
             if match.group(1) in values:
                 raise MeasurementError(f"{path.name}: {match.group(1)} printed twice")
@@ -490,7 +538,7 @@ def swing_edges(path):
     return edges[0], edges[1]
 
 
-def block_parameters(folder, header, netlist, with_noise):
+def block_parameters(folder, header, netlist, nominal):
     units, plain = inet_capacitors(netlist)
     geometries = set(units["cin"] + units["cfb"])
     if len(geometries) != 1:
@@ -500,12 +548,12 @@ def block_parameters(folder, header, netlist, with_noise):
 
     figures = ["vid_p1", "vod_p1", "idd_held", "c_same", "c_cross", "a0", "a1", "a1_10k",
                "c_unit", "c_in_charge", "r_chin", "gbw", "ctot_rel", "c_fb_charge", "r_chfb",
-               "vid_p2", "vod_p2", "gm1", "vs_re", "vs_im", "vd_re", "vd_im", "vg_re", "vg_im"]
-    if with_noise:
-        figures += ["f_100k", "f_316k", "vn_100k", "vn_316k"]
-    deck = BLOCKS.format(header=header, netlist=netlist, bridge_arm="5k",
+               "gm1", "vs_re", "vs_im", "vd_re", "vd_im", "vg_re", "vg_im"]
+    if nominal:
+        figures += ["vid_p2", "vod_p2", "f_100k", "f_316k", "vn_100k", "vn_316k"]
+    deck = BLOCKS.format(header=header, netlist=netlist, bridge_arm=f"{BRIDGE_ARM:g}",
                          unit_w=f"{unit_w * 1e6:g}u", unit_l=f"{unit_l * 1e6:g}u",
-                         cap_lines=cap_lines(devices), noise_lines=NOISE if with_noise else "")
+                         cap_lines=cap_lines(devices), nominal_lines=NOMINAL if nominal else "")
     held = run_deck(folder, "blocks", deck, figures)
 
     # capacitor network, one side
@@ -525,9 +573,11 @@ def block_parameters(folder, header, netlist, with_noise):
     # first-stage output capacitance, from the currents at D1 at 1 MHz
     c_d1 = first_stage_capacitance(held, cgd_net)
 
-    # offsets, P1 and P2
+    # Offsets in P1 and P2: their mean is the chopped part, half their
+    # difference the second stage's through A1.  A sample run holds P1
+    # alone, which differs from the chopped part by that term (a few uV).
     vos_p1 = held["vod_p1"] / held["a0"] - held["vid_p1"]
-    vos_p2 = held["vod_p2"] / -held["a0"] - held["vid_p2"]
+    vos_p2 = held["vod_p2"] / -held["a0"] - held["vid_p2"] if nominal else vos_p1
 
     params = {
         "f_chop_hz": F_CHOP,
@@ -542,7 +592,7 @@ def block_parameters(folder, header, netlist, with_noise):
         "gbw_hz": held["gbw"],
         "vos_ota_v": (vos_p1 + vos_p2) / 2,
         "vos_stage2_v": (vos_p1 - vos_p2) / 2,
-        "r_bridge_ohm": 2.5e3,
+        "r_bridge_ohm": BRIDGE_ARM / 2,
         "r_chin_ohm": held["r_chin"],
         "c_in_charge_f": held["c_in_charge"],
         "r_chfb_ohm": held["r_chfb"],
@@ -550,7 +600,7 @@ def block_parameters(folder, header, netlist, with_noise):
         "full_scale_out_v": len(units["cin"]) / len(units["cfb"]) * FULL_SCALE_IN,
     }
     extra = {"vos_p1_v": vos_p1, "idd_held_a": held["idd_held"]}
-    if with_noise:
+    if nominal:
         low, high = held["f_100k"], held["f_316k"]
         if abs(low / 1e5 - 1) > 1e-6 or abs(high / 10**5.5 - 1) > 1e-6:
             raise MeasurementError("the noise sweep is off its grid")
@@ -621,6 +671,25 @@ def reference_gain(folder, header, netlist, vdd):
     return gain, {"i_active_a": active, "i_powerdown_a": powerdown, "bias_start_s": bias_start}
 
 
+def injection_charge(folder, header, netlist, vdd):
+    """Differential charge that CHin pushes back into the bridge each
+    period, out of INP less out of INN, over the last two periods.
+
+    The plates' differential, demodulated, is s(t)(V_AP - V_AN), and with
+    each plate on INP or INN through R_s this is the bridge's drop
+    -R_s (i_INP - i_INN) in either phase.  So the plain average of the pin
+    currents, not a demodulated one, gives the input error.
+    """
+    deck = INJECTION.format(header=header, netlist=netlist, period=f"{1 / F_CHOP:g}",
+                            bridge_arm=f"{BRIDGE_ARM:g}")
+    run_deck(folder, "injection", deck, [])
+    time, wave = fesmeas.read_wrdata(folder / "injection.dat", ["i_diff", "phase"])
+    if wave["phase"].max() < 0.9 * vdd or wave["phase"].min() > 0.1 * vdd:
+        raise MeasurementError("the chopper phases did not switch in the injection run")
+    period = 1 / F_CHOP
+    return -fesmeas.period_average(time, wave["i_diff"], time[-1], period, 2) * period
+
+
 def wake_edges():
     text = (ROOT / "rtl" / "fes_ctrl.sv").read_text()
     match = re.search(r"WAKE_EDGES\s*=\s*(\d+)", text)
@@ -651,7 +720,7 @@ def main():
         vdd = header_vdd(header)
         print(f"run: {'mismatch sample' if sample else 'nominal'}, seed {seed}, vdd {vdd:g} V")
 
-        params, extra = block_parameters(folder, header, netlist, with_noise=not sample)
+        params, extra = block_parameters(folder, header, netlist, nominal=not sample)
         params.update(swing_parameters(folder, header, netlist, vdd))
 
         # Mismatch samples hold block runs only, so the whole-IP reference
@@ -665,6 +734,7 @@ def main():
         else:
             gain_ref, currents = reference_gain(folder, header, netlist, vdd)
             params.update(currents)
+            params["dq_chin_c"] = injection_charge(folder, header, netlist, vdd)
             params.update({
                 "duty": 0.5,
                 "vdd_v": vdd,

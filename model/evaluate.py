@@ -13,7 +13,7 @@ RIPPLE_KEYS = [
 REQUIRED = RIPPLE_KEYS + [
     "duty", "vdd_v", "a0_v_per_v", "cgd_net_f", "a1_v_per_v", "gm1_s", "c_d1_f",
     "r_bridge_ohm", "r_chin_ohm", "c_in_charge_f", "r_chfb_ohm", "c_fb_charge_f",
-    "vos_stage2_v", "vn_white_v_per_rthz", "vn_corner_hz",
+    "vos_stage2_v", "dq_chin_c", "vn_white_v_per_rthz", "vn_corner_hz",
     "reset_max_s", "bias_start_s", "settle_tolerance",
     "i_active_a", "i_powerdown_a", "awake_s", "window_s",
 ]
@@ -52,7 +52,8 @@ def evaluate(p):
     })
 
     # ---- residual offset ----
-    terms = [offset.stage2_offset(p["vos_stage2_v"]),
+    terms = [offset.chin_injection_offset(f_chop, p["r_bridge_ohm"] + p["r_chin_ohm"], p["dq_chin_c"]),
+             offset.stage2_offset(p["vos_stage2_v"]),
              offset.duty_offset(p["vos_ota_v"], p["duty"])]
     figures["vos_residual_v"] = offset.residual_offset(terms)
 

@@ -6,10 +6,10 @@
 def chin_injection_offset(f_chop, source_resistance, charge_mismatch):
     """V = f_chop R_s dq
 
-    dq is the differential charge that the input chopper leaves on the
-    input plates at one edge less that at the other.  It flows back
-    through the source resistance once a period and is demodulated as a
-    DC error at the input.
+    dq is the charge that the input chopper pushes back into the bridge in
+    one period, out of INP less out of INN, at a balanced input.  Each
+    plate sees its pin through R_s (bridge and switch) in either phase, so
+    the average drop f_chop R_s dq stands at the input as a DC error.
     """
     return f_chop * source_resistance * charge_mismatch
 
