@@ -23,9 +23,11 @@ PYTHON_EXE ?= $(PYTHON)
 
 # The script takes a second, so it runs every time and a patched copy
 # never keeps a stale GDS.
+# The kit's PCell library writes and removes fixed names in the temporary
+# folder, so builds of two copies at once get a folder each.
 layout:
-	mkdir -p build/layout
-	$(PYTHON_EXE) layout/fes_ota.py build/layout/fes_ota.gds
+	mkdir -p build/layout/tmp
+	TMPDIR=$(abspath build/layout/tmp) $(PYTHON_EXE) layout/fes_ota.py build/layout/fes_ota.gds
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/fes_ota.gds doc/fes_ota_layout.png

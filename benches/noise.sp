@@ -36,8 +36,8 @@ catest atest 0 10p
 ratest atest 0 1meg
 
 xafe vdd 0 inp inn outp outn clk pd tsel atest rst shrt chen fes_afe
-rdcp xafe.sp xafe.vcmi 10g noisy=0
-rdcn xafe.sn xafe.vcmi 10g noisy=0
+rdcp xafe.sp xafe.vcmi 100meg noisy=0
+rdcn xafe.sn xafe.vcmi 100meg noisy=0
 rfbp xafe.sp xafe.xinet.fp 10g noisy=0
 rfbn xafe.sn xafe.xinet.fn 10g noisy=0
 

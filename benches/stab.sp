@@ -29,8 +29,8 @@ xclk  vdd 0 clk chen pd p1 p1b p2 p2b                          fes_clkgen
 xinet vdd 0 inp inn sp sn outp_fb outn_fb vcmi p1 p1b p2 p2b rst shrt fes_inet
 xota  vdd 0 sp sn outp outn senp senn vbp vbn p1 p1b p2 p2b pd fes_ota
 xtmux vdd 0 outp itst tsel atest                               fes_tmux
-rdcp  sp vcmi 10g
-rdcn  sn vcmi 10g
+rdcp  sp vcmi 100meg
+rdcn  sn vcmi 100meg
 rfbp  sp xinet.fp 10g
 rfbn  sn xinet.fn 10g
 

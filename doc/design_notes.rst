@@ -276,6 +276,36 @@ figures by at most 0.001 dB and 0 us, and delta_db by 0.009 dB (tt). One
 offset run at tt fell from 138 to 75 CPU-seconds, and the window deck
 fell from 62,790 steps to 34,202 and ran in 5.5 minutes at tt.
 
+3.11 Fault builds raced in the temporary folder
+-----------------------------------------------
+
+The first whole run with the Cfb fault failed its faults check without
+simulating it. signoff builds the two circuit faults at the same time, each
+with ``make layout`` in its own copy, and the kit's PCell library writes a
+preprocessed module under a fixed name in the temporary folder and removes
+it after loading. One build removed the file that the other was about to
+remove, and its layout script stopped. ``make layout`` now gives the
+script a temporary folder inside the copy's build folder.
+
+3.12 Summing nodes off their level in the held benches
+-----------------------------------------------------
+
+The noise bench read 18.9 nV/rtHz at ss_cold after the power-down switch
+of note 1.3, against 20.0 before, although the switch sits outside the
+signal path. A scratch operating point of the noise deck showed the cause.
+The bench held SP and SN with 10 Gohm to VCMI, and about 60 pA of leakage
+into each summing node (mostly the input pair's gates) lifted them 0.37 V
+(old bias) or 0.24 V (new bias) above VCMI at ss_cold, where the reset
+leaves them on VCMI. The tail then had 80 mV to 200 mV of headroom, and
+the figure followed the leakage. The noise and stab decks now hold the
+summing nodes with 100 Mohm to VCMI, as ota_loop and ota_offset already
+did, which leaves them within 6 mV of VCMI. Its corner of about 150 Hz is
+far below the chopper band. The noise now reads 20.0 (tt), 18.6 (ss_cold),
+23.5 (ss_hot) and 21.5 nV/rtHz (ff_hot), and the common-mode margin at
+ff_hot moved from 56.2 to 56.3 degrees (benches noise and stab, extracted
+OTA). In the IP the same leakage moves the summing nodes by about 5 mV in
+a whole 1 ms window, and the reset restores them in every window.
+
 4. Sequencer
 ============
 
@@ -444,3 +474,43 @@ The first DRC run failed on four rules: pSD.b between PMOS units (one pSD
 now covers each PMOS row), M2.d and M4.d at single vias (the via pads are
 now 0.4 um), M1.b at the ring corners (Metal1 runs along the side strips)
 and Pin.f_M3 (the pin boxes are smaller).
+
+8. Model
+========
+
+8.1 Model gain 0.1 dB above the transistors
+-------------------------------------------
+
+The first cut of the model read the closed-loop gain 0.10 dB above the
+whole-IP transient at tt and 0.14 dB above it at ss_hot (model bench,
+extracted OTA). It took the OTA's open-loop gain from an AC run with the
+choppers held and charged no loss to the input at the chopper edges. Two
+effects were missing, and both come from charge moved at every edge:
+
+- CHmid reverses the first-stage outputs at every edge, so their
+  capacitance C_D1 is charged by 2 V_D1 twice a period. To the first stage
+  this is a resistance of 1/(4 f_ch C_D1) beside its own output
+  resistance. The bench finds C_D1 (1.63 pF at tt) from the currents at
+  D1 at 1 MHz, and the first-stage gain falls from 410 to 198 at tt, and
+  the open-loop gain with it.
+- The input plates AP and AN reverse at every edge as well, and recharge
+  through the bridge and CHin. Averaged over whole periods they stand
+  4 f_ch (R_bridge + R_on) Cin below the bridge, which is the chopper-edge
+  loss of note 2.5: 1.34 % at tt and 1.77 % at ss_hot. It does not depend
+  on how fast the plates settle, so the plan's view that the input
+  current costs no gain was wrong (design review, DR-10).
+
+The pair is over-neutralised, with a net gate-drain capacitance of
+-78.5 fF at tt, and the model carries that term through the first stage's
+gain. With these terms the model reads within 0.01 dB of the transistors
+at every corner (model bench, nominal runs).
+
+8.2 Swing edge
+--------------
+
+The model needs the output swing that the transistors give, which no
+earlier bench measured. The model bench sweeps the OTA's differential
+output in closed loop, biased by fes_bias, and takes the swing edge where
+the incremental gain has fallen by 1 %. The edge is narrowest at ss_hot,
+where the worst of ten samples leaves 41 mV between full scale plus the
+model's ripple peak and the edge.

@@ -14,8 +14,10 @@ chopper.
 Every analog block is transistors on the kit and the sequencer is
 SystemVerilog, simulated together in ngspice with Icarus. The OTA core
 (fes_ota) is drawn from the kit's PCells by a script, and every row of the
-amplifier simulates its extracted netlist. The other blocks are still
-schematics.
+amplifier simulates its extracted netlist. The other blocks are
+schematics. The sequencer also goes through the kit's stock OpenROAD flow,
+and a Python model of the amplifier (model/) takes its parameters from
+block simulations at each corner. doc/datasheet.rst is the datasheet.
 
 ## 1. Block diagram
 
@@ -224,12 +226,20 @@ The other targets are listed in the table below.
 | `make rules`                      | the own LU.b and wide-metal spacing script on that GDS               |
 | `make crossings`                  | block benches at the range crossings, record in build/crossings/record.md (about 6 minutes) |
 | `make strobe_reset`               | whole IP at tt, TSTB rising 5 us after a release, record in build/strobe_reset.log |
+| `make flow`                       | fes_ctrl through the OpenROAD flow and its gate-level bench, in build/flow (about 1 minute) |
+| `make flow-window`                | window bench at tt with the routed sequencer on the kit's cell SPICE in place of d_cosim (about 16 minutes) |
+| `make model-noise`                | 10 s seeded noise record of the model at tt, spectrum and 0.1 Hz to 10 Hz rms, in build/model |
+| `make model-linearity`            | model's full-scale linearity from -5 mV to +5 mV at tt, in build/model |
+| `make model-power`                | model's average power over a 1 ms window at each corner, in build/model |
+| `make plots`                      | datasheet curves in doc/ from a whole sign-off run (RUN=its spec folder) |
 
 The block benches ota_loop (in the amplifier's configuration), clkgen and
 tmux have no row of their own there, so `signoff run` leaves them out and
 they run only through `make sim`. `signoff run signoff/fes_ota.toml` checks
 the drawn core alone: DRC, LVS, extraction, its open-loop gain and the own
-rule rows. The crossings and strobe_reset targets are not run in CI.
+rule rows. The crossings, strobe_reset, flow-window, model and plots
+targets are not run in CI, and `make flow` runs in CI only as the flow
+bench of `signoff run`.
 
 ## 6. Tools
 
@@ -243,7 +253,9 @@ make, pytest, NumPy and KLayout's Python module where they are missing.
 | Icarus Verilog 13   | the sequencer in d_cosim and its own benches         |
 | KLayout 0.30 (Python) | the OTA layout script, its plot and the own rule script |
 | IHP SG13G2 0.3.0    | under $PDK_ROOT                                       |
-| Python 3.11, NumPy, pytest | post-processing, the gm bench and the tests   |
+| Python 3.11, NumPy, pytest | post-processing, the command benches, the model and the tests |
+| OpenROAD-flow-scripts (`$FLOW_HOME`), Yosys, OpenROAD | the sequencer's flow, platform ihp-sg13g2 |
+| matplotlib          | the datasheet curves and the model's noise spectrum, outside CI |
 
 Only a run whose last line is SIGNOFF PASS is signed off. Until every
 item of signoff/pending is closed, `signoff run` ends in SIGNOFF OPEN or
@@ -251,7 +263,9 @@ SIGNOFF FAIL.
 
 ## 7. Documents
 
-doc/design_review.rst holds the findings of the plan's reviews and the runs
-that show each one closed. doc/design_notes.rst records each design
+doc/datasheet.rst is the datasheet, with its curves drawn by
+doc/plots/plot_curves.py from a whole sign-off run. doc/design_review.rst
+holds the findings of the plan's reviews and the runs that show each one
+closed. doc/design_notes.rst records each design
 failure met on the way, with its cause and fix, the crossings table and
 the layout notes. doc/fes_ota_layout.png shows the drawn OTA core.
