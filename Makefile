@@ -7,7 +7,7 @@ CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml signoff/wip_%,$(wildcard signoff/*.toml))
 
 .PHONY: all rtl layout layout-png plots test signoff wake strobe_reset sim rules crossings flow flow-window \
-        model-noise model-linearity model-power clean
+        model-noise model-linearity model-power clean FORCE
 
 all: rtl
 
@@ -83,7 +83,9 @@ crossings:
 MODEL_RUNS    := build/model/runs
 MODEL_CORNERS := tt ss_cold ss_hot ff_hot
 
-$(MODEL_RUNS)/%.params:
+# The parameters are simulated again on every call, so a changed netlist
+# never leaves a stale set behind.
+$(MODEL_RUNS)/%.params: FORCE
 	$(SIGNOFF) sim signoff/feschop.toml model --corner $* --samples 0 -j 1 --out $(MODEL_RUNS)/$*
 	cp $(MODEL_RUNS)/$*/spec/model/$*/model_params.txt $@
 
@@ -95,6 +97,8 @@ model-linearity: rtl layout $(MODEL_RUNS)/tt.params
 
 model-power: rtl layout $(foreach c,$(MODEL_CORNERS),$(MODEL_RUNS)/$(c).params)
 	$(PYTHON) -m model.records power $(MODEL_RUNS) build/model
+
+FORCE:
 
 clean:
 	rm -rf build

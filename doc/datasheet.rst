@@ -15,8 +15,8 @@ at the first-stage output of the OTA moves the input pair's offset and
 1/f noise to the chopper frequency.
 
 A weak-inversion constant-gm reference biases the amplifier. Its current
-is UT ln(8)/R, so the gm of every weak-inversion pair is a size ratio over
-one rppd resistor. In each 1 ms window the amplifier wakes from power-down,
+I0 follows UT ln(8)/R (1.0 uA at tt), so the gm of every weak-inversion
+pair is a size ratio over one rppd resistor. In each 1 ms window the amplifier wakes from power-down,
 settles within 50 us, is read and powers down. A production tester reads
 the gain through a charge step that the test sequencer applies to the
 input capacitors.
@@ -96,15 +96,16 @@ below.
 ====  ==========================================================================================
 Run   What was run
 ====  ==========================================================================================
-R1    ``signoff run signoff/feschop.toml`` in ``.ci/run`` on a clean clone, commit @@R1COMMIT,
+R1    ``signoff run signoff/feschop.toml`` in ``.ci/run`` on a clean clone, commit a257d60,
       2026-12-25: every row on the extracted fes_ota with the other blocks as schematics
 R2    ``signoff sim signoff/feschop.toml noise offset gain wake power gm testgain stab window
-      offset_duty ota_offset wake_release --schematic``, commit 2456964, 2026-12-25, outside CI:
-      the same benches with fes_ota as its schematic
+      offset_duty ota_offset wake_release --schematic``, commit a257d60, 2026-12-25, outside
+      CI: the same benches with fes_ota as its schematic
 R3    the model bench of run R1 (``benches/model_bench.py``): the Python model with its
       parameters from block simulations at the same corner
 R4    the long-record targets ``make model-noise``, ``model-linearity`` and ``model-power``,
-      outside CI, on the model, @@R4
+      outside CI, commit a257d60, 2026-12-25: the model with its parameters from nominal runs
+      of the model bench at each corner
 ====  ==========================================================================================
 
 The characteristics are listed in the table below. A value is the worst of
@@ -113,7 +114,46 @@ ss_hot at 1.08 V and 85 C, ff_hot at 1.32 V and 85 C) unless a corner is
 named, and mismatch rows take the worst of ten fixed-seed samples at each
 corner. The schematic column shows what the drawn OTA core costs.
 
-@@TABLE
+============================================  ===================  ================  ==============  ================  =======
+Parameter                                     Limit                Extracted (R1)    Schematic (R2)  Model (R3, R4)    Unit
+============================================  ===================  ================  ==============  ================  =======
+Closed-loop gain at +/-5 mV                   39.2 to 40.4         39.78 to 39.89    39.86 to 39.94  39.79 to 39.88    dB
+Model gain less transistors' gain             0.3 max              n/a               n/a             0.0013 to 0.0074  dB
+Gain at full scale, every sample, ss_cold     39.2 to 40.4         39.80 to 39.83    39.87 to 39.89  n/a               dB
+Full-scale nonlinearity, tt                   none                 not run           not run         0.0061            % of FS
+Input white noise, folded                     40 max (25 stretch)  18.6 to 23.5      18.3 to 23.2    18.5 to 23.4      nV/rtHz
+Input noise, 0.1 Hz to 10 Hz, tt              none                 not run           not run         62.7              nV rms
+Residual input offset, every sample           50 max (10 stretch)  5.18              5.31            n/a               uV
+Residual offset, nominal devices              none                 n/a               n/a             -0.78 to -0.32    uV
+Residual offset, CLK duty 50.4 %, tt          50 max               11.4              4.75            n/a               uV
+OTA input offset, every sample                2.5 max              0.61              1.01            n/a               mV
+Output ripple peak, every sample              0.2 (budget)         66.1              46.4            49.1              mV
+Swing beyond full scale and ripple            0 min                n/a               n/a             64                mV
+OTA open-loop gain, choppers held             72 min               73.8 to 82.3      not run         n/a               dB
+Wake-up to 1 %, 5 mV input                    50 max               37.0 to 42.2      37.0 to 42.0    37.1 to 41.9      us
+Wake-up, longer reset, every sample, ss_cold  50 max               40.6 to 42.0      40.2 to 41.8    n/a               us
+Gain read after wake-up                       39.2 to 40.4         39.78 to 39.89    39.86 to 39.94  n/a               dB
+Gain read in the second window, tt            39.2 to 40.4         39.88             39.93           n/a               dB
+Active power, tt                              60 max               42.6              42.6            42.6              uW
+Active power, ff_hot                          none                 not run           not run         65.6              uW
+Input-pair gm over its typical value          0.75 to 1.25         0.87 to 1.16      0.87 to 1.16    n/a
+Test-mode gain less normal gain               0.5 max              0.27 to 0.39      0.21 to 0.40    n/a               dB
+Phase margin, differential loop               45 min               88.2 to 90.4      90.0 to 92.2    n/a               deg
+Phase margin, common-mode loop, ATEST load    45 min               56.3 to 67.3      62.1 to 74.3    n/a               deg
+Reference start-up (sch.)                     10 max               0.17 to 2.3       n/a             n/a               us
+CHin on-resistance at 0.54 V (sch.)           2 max                0.45 to 1.52      n/a             n/a               kohm
+Bias test current over I0/4 (sch.)            0.98 to 1.02         0.988 to 1.001    n/a             n/a
+Input resistance, each input, 1/(4 f Cin)     none                 250 (calculated)  n/a             n/a               kohm
+============================================  ===================  ================  ==============  ================  =======
+
+The three rows marked sch. hold no part of fes_ota, so run R1 simulates
+their schematics. A mismatch sample of R2 draws over the schematic's
+device list, so its samples are other devices than those of R1, and only
+the sets compare. The model's column comes from its nominal runs at each
+corner (gain, noise, offset of nominal devices, wake-up, power) and its
+sample runs (ripple, swing), and the nonlinearity and the 0.1 Hz to 10 Hz
+noise come from run R4. The model takes its active current from its own
+whole-IP run of fes_afe.
 
 Noise is an estimate. ngspice has no periodic noise analysis and its
 devices are silent in a transient, so the white level is the held
@@ -133,7 +173,28 @@ by their worst and spread, never sample by sample.
 
 .. image:: offset_ripple.png
 
-@@RIPPLE
+The worst and spread of both sets at each corner are listed in the table
+below, as ``.ci/run`` prints them after the sign-off run (run R1). The
+sorted sets lie together for nine of ten samples at every corner and part
+at the largest draw, where the offset bench drew a larger OTA offset than
+the model bench did.
+
+=======  ==================  ===================  ==================  ===================
+Corner   Offset bench worst  Offset bench spread  Model worst         Model spread
+=======  ==================  ===================  ==================  ===================
+tt       64.8 mV             63.0 mV              45.9 mV             44.2 mV
+ss_cold  60.5 mV             59.4 mV              42.5 mV             40.1 mV
+ss_hot   52.8 mV             51.0 mV              36.7 mV             35.6 mV
+ff_hot   66.1 mV             63.2 mV              49.1 mV             48.2 mV
+=======  ==================  ===================  ==================  ===================
+
+The output swing is narrowest at ss_hot, where the OTA's incremental gain
+in closed loop falls by 1 % at +/-0.57 V to +/-0.63 V differential across
+the ten samples. Full scale (0.5 V) and each sample's ripple leave at
+least 64 mV there (row model_ripple_swing, sample 9). The narrowest swing
+of those samples together with the offset bench's largest ripple at
+ss_hot (52.8 mV), a pairing of two different draws, would still leave
+19 mV.
 
 5. Test mode
 ============
@@ -143,14 +204,14 @@ on the CLK edge that starts SHORT, two to three CLK periods after the
 strobe rises, and every state lasts four CLK periods, as the table below
 shows.
 
-=====  ===========================  ======================  ===============  ===========================
-State  CLK periods after BUSY rises CHin                    CHfb and CHmid   Read
-=====  ===========================  ======================  ===============  ===========================
-SHORT  0 to 4                       AP and AN on INN        chop
-STOP   4 to 8                       AP and AN on INN        held in P1       in the period from 7 to 8
-STEP   8 to 12                      AP on INP, AN on INN    held in P1       in the period from 11 to 12
-reset  12 to 14                     AP and AN on INN        RS on
-=====  ===========================  ======================  ===============  ===========================
+=====  ============================  ====================  ==============  ===========================
+State  CLK periods after BUSY rises  CHin                  CHfb and CHmid  Read
+=====  ============================  ====================  ==============  ===========================
+SHORT  0 to 4                        AP and AN on INN      chop
+STOP   4 to 8                        AP and AN on INN      held in P1      in the period from 7 to 8
+STEP   8 to 12                       AP on INP, AN on INN  held in P1      in the period from 11 to 12
+reset  12 to 14                      AP and AN on INN      RS on
+=====  ============================  ====================  ==============  ===========================
 
 The test gain is the STEP reading less the STOP reading, over the tester's
 2.5 mV step. CHin moves AP from INN to INP through the switch that carries
@@ -168,8 +229,6 @@ sequence or not. With PD low, every state, the unused state codes
 included, reaches normal mode through the wake reset within 14 CLK
 periods.
 
-@@FLOW
-
 6. Duty-cycled operation and power
 ==================================
 
@@ -182,9 +241,66 @@ the locked corners, with the longer reset (run R1, extracted OTA).
 
 .. image:: wake_up.png
 
-@@POWER
+The supply current of each part of the window is listed in the table
+below. The active and power-down currents are the model bench's whole-IP
+run of fes_afe at each corner, without the sequencer's cells, and the
+window average takes 60 us awake in each 1 ms window (run R4, model). The
+window bench, which runs two whole windows with the sequencer acting,
+reads 2.62 uW at tt (run R1, extracted OTA).
 
-7. Layout
+=======  =======  ===========  ===============  ===================  ================
+Corner   VDD      Active       Active power     Power-down current   Window average
+=======  =======  ===========  ===============  ===================  ================
+tt       1.20 V   35.5 uA      42.6 uW          4.2 nA               2.56 uW
+ss_cold  1.08 V   25.0 uA      27.0 uW          0.2 nA               1.62 uW
+ss_hot   1.08 V   37.2 uA      40.2 uW          25.3 nA              2.44 uW
+ff_hot   1.32 V   49.7 uA      65.6 uW          199.5 nA             4.18 uW
+=======  =======  ===========  ===============  ===================  ================
+
+The power bench, which holds the sequencer and the kit's buffers as well,
+reads 13 nA in power-down at tt (run R1, extracted OTA) against the plan's
+aim of 50 nA. fes_bias alone draws 0.5 nA at tt and 26 nA at ff_hot
+(bias_op, schematic). At ff_hot the rest of the IP leaks about 0.2 uA,
+which is 0.26 uW, or 6 % of the window average there.
+
+7. Sequencer implementation
+===========================
+
+fes_ctrl is synthesised, placed and routed by the kit's stock
+OpenROAD-flow-scripts (platform ihp-sg13g2) from flow/run_flow.sh, with the
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell libraries, a 5 % early
+and late derate and the constraints of flow/constraint.sdc. The binary
+state encoding is kept through synthesis, so the unused codes 5 to 7 return
+to normal mode in the gate netlist as in the RTL. PD and TSTB have no clock
+relation to CLK and are bounded to 5 ns from their pins to the registers.
+The results of run R1 are listed in the table below.
+
+========================  ========  ========  =====
+Figure                    Slow      Fast      Limit
+========================  ========  ========  =====
+Setup slack               3.84 ns   4.53 ns   0 ns
+Hold slack                0.359 ns  0.121 ns  0 ns
+Violations after routing  0         0         0
+========================  ========  ========  =====
+
+The routed block holds 63 cells (1147 um2 of cells after synthesis) in a
+100 um square. One detailed route serves both corners, so its violation
+count stands in both columns. The setup slack is that of the 5 ns bound
+from PD and TSTB to the registers. Every path clocked by CLK has nearly
+the whole 10 us period.
+
+The gate netlist is also checked in Icarus with the kit's cell models:
+every state and count forced on one edge returns to normal mode through
+the wake reset within 14 CLK periods, codes 5 to 7 give the reset and
+normal mode after PD, and seven test sequences follow the operating rules.
+
+The window bench was also run at tt with the routed gate netlist on the
+kit's cell SPICE in place of d_cosim (``make flow-window``, outside CI,
+commit a257d60 with the generated deck solved without KLU, design note
+4.3). It read the second window's gain as 39.84 dB and 2.62 uW over the
+window, against 39.88 dB and 2.62 uW with d_cosim in run R1.
+
+8. Layout
 =========
 
 The OTA core fes_ota is drawn from the kit's PCells by layout/fes_ota.py

@@ -59,7 +59,7 @@ rises, and then latches off until the next power-down or supply ramp. The
 worst start time is 2.47 us at ss_cold (bench startup).
 
 1.5 Test copy low at ss_cold
----------------------------
+----------------------------
 
 The bias test current read 0.979 of I0/4 at ss_cold (bench bias_op) when
 the copy was four unit PMOS in series. In a scratch DC run at ss_cold the
@@ -288,13 +288,13 @@ remove, and its layout script stopped. ``make layout`` now gives the
 script a temporary folder inside the copy's build folder.
 
 3.12 Summing nodes off their level in the held benches
------------------------------------------------------
+------------------------------------------------------
 
 The noise bench read 18.9 nV/rtHz at ss_cold after the power-down switch
 of note 1.3, against 20.0 before, although the switch sits outside the
 signal path. A scratch operating point of the noise deck showed the cause.
-The bench held SP and SN with 10 Gohm to VCMI, and about 60 pA of leakage
-into each summing node (mostly the input pair's gates) lifted them 0.37 V
+The bench held SP and SN with 10 Gohm to VCMI, and a few tens of pA of
+leakage into each summing node lifted them 0.37 V
 (old bias) or 0.24 V (new bias) above VCMI at ss_cold, where the reset
 leaves them on VCMI. The tail then had 80 mV to 200 mV of headroom, and
 the figure followed the leakage. The noise and stab decks now hold the
@@ -344,6 +344,20 @@ the state bench on the sequencer with equality compares, SHORT with count
 Yosys recoded the state register as one-hot, which loses the return of
 codes 5 to 7, so the register keeps its binary encoding through synthesis.
 
+4.3 Gate-level window run stopped on BUSY
+-----------------------------------------
+
+``make flow-window`` runs the window bench at tt with the routed gate
+netlist of fes_ctrl on the kit's cell SPICE in place of d_cosim. On the
+sequencer's branch (commit 8c8414c, before the power-down switch of note
+1.3) it completed and read 39.875 dB in the second window. On commit
+a257d60 it stopped at 1.03 ms with ngspice's "timestep too small" on
+BUSY, 20 us after the second release, where BUSY falls. The same deck
+without ``.option klu`` ran through in 25 minutes and read 39.84 dB and
+2.62 uW over the window (39.88 dB and 2.62 uW with d_cosim, bench
+window). The generator of that deck (flow/gate_window.py) now drops the
+KLU option. Why KLU failed there is not isolated.
+
 5. Range crossings
 ==================
 
@@ -369,7 +383,7 @@ headroom is least. High resistance lowers the current against the leakage
 of fast devices, so ff_wcs_hot is taken where leakage is largest.
 
 All 35 runs completed and every row of the project met its limit at every
-crossing in the last run, on the final schematic. The range of each main
+crossing in the last run (commit a257d60, 2026-12-25, schematic). The range of each main
 figure over the five crossings is given in the table below (one run per
 bench and crossing, ten fixed-seed samples for the OTA offset).
 
@@ -378,10 +392,10 @@ Bench        Figure           Limit            Range      Worst at
 ===========  ===============  ===============  =========  =========================
 bias_op      itst_ratio       0.98 to 1.02     0.988      ss_bcs_cold, ff_cold_high
                                                to 1.012
-bias_op      ipd_na           50 nA aim        0.2        ff_hot_low
-                                               to 429
-startup      t_start_us       10 us            0.19       ss_cold_typ
-                                               to 2.59
+bias_op      ipd_na           50 nA aim        0.02       ff_wcs_hot
+                                               to 26.1
+startup      t_start_us       10 us            0.24       ss_cold_typ
+                                               to 2.24
 ota_loop     pm_dm_deg        45 deg           90.5       ff_hot_low
                                                to 93.4
 ota_loop     pm_cm_deg        45 deg           68.5       ff_hot_low
@@ -389,7 +403,7 @@ ota_loop     pm_cm_deg        45 deg           68.5       ff_hot_low
 ota_loop     a0_db            72 dB            73.5       ff_hot_low
                                                to 81.8
 ota_offset   vos_ota_abs_mv   2.5 mV           at most    ff_cold_high
-                                               0.61
+                                               0.99
 inet_switch  ron_chin_ohm     2000 ohm         294        ss_cold_typ
                                                to 1523
 clkgen       t_nonoverlap_ns  above 0          2.57       ff_cold_high
@@ -399,8 +413,9 @@ clkgen       t_nonoverlap_ns  above 0          2.57       ff_cold_high
 The first run of the crossings found the test copy of note 1.5 at 0.969
 (ff_hot_low) and the ota_loop phase of note 3.9, both mended since. The
 first stage's gain falls to 240 at ff_wcs_hot against the plan's 300, as
-it does at the locked ff_hot (note 7.1). The power-down current stays above
-its 50 nA aim at every hot fast crossing (pending list).
+it does at the locked ff_hot (note 7.1). The power-down current of
+fes_bias stayed above its 50 nA aim at the hot fast crossings (429 nA at
+ff_hot_low) until the switch of note 1.3, and is now at most 26 nA.
 
 6. Own layout rule checks
 =========================
@@ -450,8 +465,9 @@ window with the chopper-edge loss of note 2.5.
 7.2 CM margin lost in extraction
 --------------------------------
 
-The common-mode margin at ff_hot is 56.2 degrees on the extracted core
-against 62.0 on the schematic (bench stab). The extraction adds about
+The common-mode margin at ff_hot is 56.3 degrees on the extracted core
+against 62.1 on the schematic (bench stab, sign-off run of commit a257d60
+and its schematic repeat). The extraction adds about
 75 fF to 90 fF on each output and about 110 fF on LOADA and LOADB, which
 moves the loop's upper poles down. The margin stays 11 degrees above the
 limit.
@@ -512,5 +528,7 @@ The model needs the output swing that the transistors give, which no
 earlier bench measured. The model bench sweeps the OTA's differential
 output in closed loop, biased by fes_bias, and takes the swing edge where
 the incremental gain has fallen by 1 %. The edge is narrowest at ss_hot,
-where the worst of ten samples leaves 41 mV between full scale plus the
-model's ripple peak and the edge.
+where the swing edge lies at +/-0.57 V to +/-0.63 V differential across
+ten samples and the worst sample leaves 64 mV between full scale plus the
+model's ripple peak and the edge (model bench, sign-off run of commit
+a257d60).

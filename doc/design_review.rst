@@ -9,11 +9,10 @@ The plan was reviewed by reading and hand calculation before any design
 work, and each finding below was fixed in the plan. The last column gives
 the bench, corner and figure that show the finding closed, with the value
 read in the sign-off run ``signoff run signoff/feschop.toml`` that
-``.ci/run`` made on a clean clone on 2026-12-25 (commit 6f2072d). Rows that
+``.ci/run`` made on a clean clone on 2026-12-25 (commit a257d60). Rows that
 hold fes_ota simulate its extracted layout with the other blocks as
 schematics; rows on fes_bias, fes_inet or the sequencer alone simulate
-schematics or RTL. No figure here comes from the model, which does not
-exist yet.
+schematics or RTL. Figures of the model say so.
 
 .. list-table::
    :header-rows: 1
@@ -31,15 +30,15 @@ exist yet.
        reads 1.1 dB low.
      - No separate switch. The CHin switches put AP and AN both on INN and
        move AP to INP for the step.
-     - testgain, every corner: V(AP)-V(AN) at the end of STOP is at most
-       3.2e-5 % of the step (ss_cold), against 1 %.
+     - testgain, every corner, extracted OTA: V(AP)-V(AN) at the end of
+       STOP is at most 2.8e-5 % of the step, against 1 %.
    * - DR-2
      - serious
      - The CMFB sense resistors inside fes_ota leave no place to break the
        common-mode loop, so its margin cannot be measured.
      - fes_ota has SENP and SENN as ports, tied to OUTP and OUTN in
        fes_afe.
-     - stab, every corner, extracted OTA: pm_cm_deg 56.2 (ff_hot) to 67.3
+     - stab, every corner, extracted OTA: pm_cm_deg 56.3 (ff_hot) to 67.3
        (ss_cold). The planted fault cmfb_gain (DR-13) reads 35.4 at
        ff_hot and is caught by stability_cm.
    * - DR-3
@@ -64,7 +63,7 @@ exist yet.
      - serious
      - The bridge on the measured supply reads 318 uW.
      - The bridge has its own source. Power is read at the IP's VDD pin.
-     - power, tt, extracted OTA: IP 35.6 uA (42.7 uW) and bridge 240 uA,
+     - power, tt, extracted OTA: IP 35.5 uA (42.6 uW) and bridge 240 uA,
        read apart.
    * - DR-6
      - serious
@@ -82,30 +81,36 @@ exist yet.
        VCMI through RS while CHfb is open.
      - inet_switch, ss_cold, schematic: CHin on-resistance 1.52 kohm at
        0.54 V, against 2 kohm. gain_swing, ss_cold, ten mismatch samples,
-       extracted OTA: output peaks 0.242 V to 0.826 V, inside 0.15 V to
+       extracted OTA: output peaks 0.247 V to 0.834 V, inside 0.15 V to
        0.93 V. wake_mismatch, ss_cold, ten samples, extracted OTA: t_wake
-       40.6 to 42.2 us, against 50 us.
+       40.6 to 42.0 us, against 50 us.
    * - DR-8
      - serious
      - With TSEL high the tester's 10 pF and 1 Mohm hang on OUTP, and a CM
        loop placed against 2 pF loses its margin.
      - stab runs with TSEL high and the ATEST load. The CM crossover is
        placed against that load.
-     - stab, ss_hot and ff_hot, extracted OTA: pm_cm_deg 65.5 and 56.2.
-       testgain through ATEST reads 39.97 to 40.24 dB.
+     - stab, ss_hot and ff_hot, extracted OTA: pm_cm_deg 65.4 and 56.3.
+       testgain through ATEST reads 39.96 to 40.23 dB.
    * - DR-9
      - minor
      - A bias test copy of I0 into 1 Mohm leaves saturation at ss_hot and
        ff_hot.
      - The test copy is I0/4.
      - bias_op, every corner, schematic (row test_copy): I(ATEST) 0.988
-       (ss_hot) to 1.000 (ff_hot) times I0/4, against 0.98 to 1.02.
+       (ss_hot) to 1.001 (ff_hot) times I0/4, against 0.98 to 1.02.
    * - DR-10
      - minor
-     - The gain budget charged 1 % to the input impedance, which costs no
-       gain, so a model carrying it would disagree with the transistors.
-     - Budget corrected. The input current is a datasheet figure.
-     - Not run yet, because the model is not built (pending list).
+     - The gain budget charged 1 % to the input impedance, which was
+       taken to cost no gain, so a model carrying it would disagree with
+       the transistors.
+     - The finding was wrong. The input plates stand 4 f_ch (R_bridge +
+       R_on) Cin below the bridge when averaged over whole periods, which
+       the model carries (design note 8.1). The input current is a
+       datasheet figure.
+     - model, every corner, model against the whole-IP transient at the
+       same corner: input loss 1.34 % at tt and 1.77 % at ss_hot, and the
+       gains agree within 0.007 dB (row model_gain).
 
 2. Cases of the second review
 =============================
@@ -129,8 +134,8 @@ bench can show it.
      - CLK duty tolerance of 50 +/- 0.4 % in the pin table. The budget
        gains a term of at most 22 uV at the 2.5 mV OTA offset limit.
      - offset_duty, tt, ten samples at 50.4 %, extracted OTA: at most
-       7.2 uV, against 50 uV. ota_offset, ten samples a corner, extracted
-       OTA biased by fes_bias: at most 0.72 mV at ss_hot, against 2.5 mV.
+       11.4 uV, against 50 uV. ota_offset, ten samples a corner, extracted
+       OTA biased by fes_bias: at most 0.61 mV at ss_cold, against 2.5 mV.
    * - SR-2
      - No bench checks that ripple and full scale together stay unclipped
        in every mismatch sample.
@@ -138,9 +143,10 @@ bench can show it.
        levels. Row gain_swing reads the full-scale gain of ten samples at
        ss_cold.
      - gain_swing, ss_cold, extracted OTA: 39.80 to 39.83 dB, peaks
-       0.242 V to 0.826 V. offset, every corner: ripple peak at most 40 mV
-       (ff_hot, sample 2). The model's part is not built yet (pending
-       list).
+       0.247 V to 0.834 V. offset, every corner: ripple peak at most 66 mV
+       (ff_hot, sample 6). model_ripple_swing, ten samples a corner, model
+       with the transistors' swing: at least 64 mV of margin (ss_hot,
+       sample 9).
    * - SR-3
      - The strobe's trigger, width and timing are undefined, and the
        tester cannot tell which state it reads.
@@ -158,8 +164,8 @@ bench can show it.
 The work orders for the drawn core and for the model, flow and datasheet
 were read against the specification, the plan, the landed project and the
 sign-off tool's documentation, without simulation. Each finding below
-changed the work as its fix says. The model and flow parts are not built
-yet.
+changed the work as its fix says, and the last column gives the run that
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -180,7 +186,10 @@ yet.
      - Whole ``.ci/run`` time in the README: the first whole run on the
        extracted OTA took 33.7 minutes and 249 CPU-minutes; after the
        bench changes of design note 3.10, 21.6 minutes on 8 cores and
-       156 CPU-minutes (clean clone, 2026-12-25).
+       156 CPU-minutes. With the model, the flow and the Cfb fault,
+       28.3 minutes and 183 CPU-minutes (commit a257d60). The model's
+       whole-IP transient runs in its nominal runs only; its sample runs
+       take 10 s to 16 s of block simulation each.
    * - DR-12
      - serious
      - A circuit fault such as Cfb of two units moves the model and its
@@ -188,8 +197,12 @@ yet.
        fault is not caught through the model.
      - A row of the project's own on an absolute model figure, named by
        the fault.
-     - Not built yet, because the model is not built (pending list,
-       fault_model_figure).
+     - cfb_two_units fault (Cfb of two units in fes_inet and its
+       generator): model_closed_gain reads 33.80 dB (ss_hot) to 33.87 dB
+       (ff_hot) on the patched copy, against 39.2 to 40.4 dB, so the fault
+       is caught. Its transistor reference moves with it (33.80 to
+       33.88 dB), and gain_err_db stays at 0.005 to 0.008 dB, so
+       model_gain stays met and the model follows its netlist.
    * - DR-13
      - serious
      - Once fes_ota is drawn, a patch to its schematic changes no
@@ -209,8 +222,13 @@ yet.
        pairs different random draws.
      - Compare sets at each corner (worst and spread), never sample n
        with sample n.
-     - Not built yet, because the model is not built (pending list,
-       model_ripple_swing).
+     - ``.ci/run`` prints both sets at each corner after the sign-off
+       run (model.compare_ripple). Worst and spread, offset bench against
+       model, in mV: tt 64.8 and 63.0 against 45.9 and 44.2, ss_cold 60.5
+       and 59.4 against 42.5 and 40.1, ss_hot 52.8 and 51.0 against 36.7
+       and 35.6, ff_hot 66.1 and 63.2 against 49.1 and 48.2. The sorted
+       sets lie together for nine of ten samples at every corner and part
+       at the largest draw (doc/offset_ripple.png).
    * - DR-15
      - serious
      - From NORMAL with PD low nothing but a strobe leaves the state, so
@@ -230,7 +248,8 @@ yet.
 ===============================
 
 The cases below were found or closed in the step that drew fes_ota. Each
-names the run that covers it.
+names the bench that covers it, with the figure of the run of section 1
+(commit a257d60) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -242,26 +261,27 @@ names the run that covers it.
    * - Stretch noise missed at ss_hot and ff_hot
      - Tail of 16 units, pair and loads doubled, Miller capacitors and
        the CMFB replica doubled (design notes 2.3 and 2.4).
-     - noise, extracted OTA: 20.3 (tt), 20.0 (ss_cold), 23.9 (ss_hot)
-       and 21.1 nV/rtHz (ff_hot), so the 25 nV/rtHz stretch is met.
-       power, tt: 42.7 uW. NEF 5.8 at tt. Every met row stays met.
+     - noise, extracted OTA: 20.0 (tt), 18.6 (ss_cold), 23.5 (ss_hot)
+       and 21.5 nV/rtHz (ff_hot), so the 25 nV/rtHz stretch is met.
+       power, tt: 42.6 uW. NEF 5.8 at tt. Every met row stays met.
    * - Test copy 2 % low at ss_cold
      - One unit copy split four ways by narrow, long devices (design note
        1.5).
      - bias_op, every corner, schematic (row test_copy): 0.988 (ss_hot)
-       to 1.000 (ff_hot), against 0.98 to 1.02.
+       to 1.001 (ff_hot), against 0.98 to 1.02.
    * - OTA offset measured with an ideal bias
      - The ota_offset bench biases fes_ota from fes_bias, so the bias
        mirrors' mismatch is in the figure.
      - ota_offset, ten samples at each corner, extracted OTA: at most
-       0.72 mV (ss_hot, sample 5), against 2.5 mV.
+       0.61 mV (ss_cold, sample 2), against 2.5 mV.
    * - Wake-up not run with mismatch (DR-7, DR-11)
      - Row wake_mismatch: one release 1 ns after a CLK edge, ten samples
        at ss_cold.
      - wake_release, ss_cold, ten samples, extracted OTA: 40.6 to
-       42.2 us (sample 5), against 50 us.
+       42.0 us (sample 5), against 50 us.
    * - Output step at each chopper edge
-     - Recorded for the model (design note 2.5).
+     - Recorded for the model (design note 2.5), which carries it as the
+       input plates' loss of design note 8.1.
      - Scratch analysis of the gain bench, schematic: 61 mV (tt), 62 mV
        (ss_hot), 58 mV (ff_hot), period average 1.22 % to 1.44 % below
        the level before an edge.
@@ -286,4 +306,67 @@ names the run that covers it.
      - faults check of both sign-off runs, all caught: cmfb_gain by
        stability_cm (35.4 deg at ff_hot, extracted), pair_finger by lvs
        (17 PMOS in the layout against 16), strobe_level by logic_bench
-       (994 failures).
+       (16,129 failures with the logic bench of section 5).
+
+5. Cases of the model, flow and datasheet step
+==============================================
+
+The cases below were found or closed in the step that added the model, the
+sequencer's flow and the datasheet. Figures come from the run of section 1
+(commit a257d60) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Case
+     - Fix
+     - Bench, corner and figure
+   * - Model against the transistors
+     - The model carries the first stage's load from CHmid and the input
+       plates' loss at the chopper edges (design note 8.1). Its whole-IP
+       reference runs in the model bench's own nominal runs.
+     - model, every corner (row model_gain): gain_err_db 0.0013 (ss_hot)
+       to 0.0074 dB (ff_hot), against 0.3 dB. The model's gain reads
+       39.79 to 39.88 dB (row model_closed_gain).
+   * - Ripple against the swing (DR-11, DR-14)
+     - Row model_ripple_swing: ten samples at every corner, block
+       simulations only. The swing is where the OTA's incremental gain in
+       closed loop falls by 1 % (design note 8.2).
+     - model, ten samples a corner: margin at least 64 mV (ss_hot,
+       sample 9), where the swing is narrowest (+/-0.61 V differential).
+       Sets compared with the offset bench in DR-14.
+   * - Flow slack at each corner
+     - CORNERS slow and fast, 5 % derate, hold margin 0.1 ns, binary
+       state register kept (flow/config.mk, flow/constraint.sdc).
+     - flow: setup slack 3.84 ns (slow) and 4.53 ns (fast) on the 5 ns
+       bound of PD and TSTB to the registers, hold slack 0.359 ns (slow)
+       and 0.121 ns (fast), 0 routing violations. sequencer_gates: 0
+       failures in 77 gate-level cases, longest return 14 periods.
+   * - Logic bench repeated the detector it checked
+     - The bench judges every CLK edge, PD change and output change
+       against its own model of the operating rules (design note 4.1).
+     - logic, RTL: 45,918 cycles and 1,568 sequences, failures 0.
+       strobe_level fault: 16,129 failures.
+   * - Power-down current above its aim at ff_hot
+     - NMOS switch at the foot of R (design note 1.3).
+     - bias_op, schematic: 0.5 nA (tt) to 26 nA (ff_hot), from 35 nA
+       and 465 nA. power, tt, extracted OTA: the whole IP 13 nA in
+       power-down.
+   * - Summing nodes off their level in the held benches
+     - 100 Mohm to VCMI in the noise and stab decks (design note 3.12).
+     - noise, extracted OTA: 18.6 to 23.5 nV/rtHz, summing nodes within
+       6 mV of VCMI in a scratch operating point at ss_cold.
+   * - Cfb fault caught only through the model (DR-12)
+     - Row model_closed_gain, named by the fault entry cfb_two_units.
+     - faults check: caught at every corner (33.80 to 33.87 dB), with
+       model_gain met under the fault (0.005 to 0.008 dB).
+   * - Fault builds raced in the temporary folder
+     - ``make layout`` gives the kit's PCell library a temporary folder of
+       its own (design note 3.11).
+     - faults check: three of three caught.
+   * - Window run with the routed sequencer in place of d_cosim
+     - The generated deck runs without KLU (design note 4.3).
+     - ``make flow-window``, tt, extracted OTA with the gate netlist on
+       the kit's cell SPICE, outside CI: 39.84 dB in the second window,
+       2.62 uW over the window.

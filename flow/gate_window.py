@@ -104,6 +104,12 @@ def main(argv):
         deck = read(ROOT / "benches/window.sp")
         if ".include benches/feschop_bench.inc" not in deck:
             raise FlowError("window.sp does not include feschop_bench.inc")
+        # With the cells' transistors in the deck, KLU stopped at the second
+        # release with a timestep too small on BUSY. The default solver runs
+        # it through, in about 25 minutes.
+        if ".option klu\n" not in deck:
+            raise FlowError("window.sp has no .option klu line to drop")
+        deck = deck.replace(".option klu\n", "")
         (folder / "window.sp").write_text(
             deck.replace(".include benches/feschop_bench.inc", f".include {relative}/feschop_bench.inc"))
 

@@ -123,7 +123,8 @@ def sample_figures(bench_folder, corner, names):
     """Figures of every sample folder of one corner, as sets."""
     sets = {name: [] for name in names}
     for folder in sorted(bench_folder.glob(f"{corner}_sample_*")):
-        log = folder / "post.log" if (folder / "post.log").exists() else folder / "run.log"
+        logs = [folder / log_name for log_name in ("post.log", "command.log", "run.log")]
+        log = next((path for path in logs if path.exists()), logs[-1])
         found = figures(log)
         for name in names:
             sets[name].append(need(found, name, log))

@@ -124,56 +124,71 @@ periods.
 
 The figures below come from the sign-off runs `signoff run
 signoff/fes_ota.toml` and `signoff run signoff/feschop.toml` made by
-`.ci/run` on a clean clone on 2026-12-25 (commit 6f2072d). The Source
-column says what each row simulated or measured:
+`.ci/run` on a clean clone on 2026-12-25 (commit a257d60). Both ended in
+SIGNOFF PASS. The Source column says what each row simulated or measured:
 
 - extracted OTA: the whole amplifier, or fes_ota with fes_bias, with the
   drawn OTA core as extracted by signoff (Magic, wiring capacitance) and
   every other block as its schematic;
 - schematic: blocks that hold no part of fes_ota, simulated as schematics;
+- model: the Python model, with its parameters from block simulations at
+  the same corner (extracted OTA, other blocks as schematics);
 - layout: the drawn GDS of fes_ota, measured by the project's own rule
   script;
-- RTL: the sequencer's SystemVerilog in Icarus.
+- RTL: the sequencer's SystemVerilog in Icarus;
+- routed: fes_ctrl after the OpenROAD flow, its timing in OpenROAD and its
+  gate netlist in Icarus.
 
-The model does not exist yet. The corner is the worst of the locked corners
-(tt; ss_cold and ss_hot at 1.08 V; ff_hot at 1.32 V) unless the row names
-one, and mismatch rows read ten fixed-seed samples at each corner.
+The corner is the worst of the locked corners (tt; ss_cold and ss_hot at
+1.08 V; ff_hot at 1.32 V) unless the row names one, and mismatch rows read
+ten fixed-seed samples at each corner.
 
 | Figure                                      | Limit            | Value          | Corner             | Source        |
 |---------------------------------------------|------------------|----------------|--------------------|---------------|
-| Input white noise (choppers held, folded)   | 40 nV/rtHz (stretch 25) | 23.9 nV/rtHz | ss_hot      | extracted OTA |
-| Input white noise at the typical corner     | none             | 20.3 nV/rtHz   | tt                 | extracted OTA |
+| Input white noise (choppers held, folded)   | 40 nV/rtHz (stretch 25) | 23.5 nV/rtHz | ss_hot      | extracted OTA |
+| Input white noise at the typical corner     | none             | 20.0 nV/rtHz   | tt                 | extracted OTA |
 | Noise efficiency factor, vn sqrt(Itot / (UT 4kT)) | none       | 5.8            | tt                 | extracted OTA |
-| Residual input offset, every sample         | 50 uV (stretch 10) | 3.95 uV      | ss_cold, sample 2  | extracted OTA |
-| Residual offset, CLK duty 50.4 %            | 50 uV            | 7.2 uV         | tt, sample 10      | extracted OTA |
-| OTA input offset, every sample, fes_bias bias | 2.5 mV         | 0.72 mV        | ss_hot, sample 5   | extracted OTA |
+| Residual input offset, every sample         | 50 uV (stretch 10) | 5.18 uV      | ff_hot, sample 4   | extracted OTA |
+| Residual offset, CLK duty 50.4 %            | 50 uV            | 11.4 uV        | tt, sample 6       | extracted OTA |
+| OTA input offset, every sample, fes_bias bias | 2.5 mV         | 0.61 mV        | ss_cold, sample 2  | extracted OTA |
 | OTA open-loop gain                          | 72 dB            | 73.8 dB        | ff_hot             | extracted OTA |
 | Closed-loop gain at +/-5 mV                 | 39.2 to 40.4 dB  | 39.78 to 39.89 dB | ss_hot, ff_hot  | extracted OTA |
-| Gain at full scale, every sample            | 39.2 to 40.4 dB  | 39.80 to 39.83 dB | ss_cold, samples 1 and 9 | extracted OTA |
+| Gain at full scale, every sample            | 39.2 to 40.4 dB  | 39.80 to 39.83 dB | ss_cold, samples 6 and 3 | extracted OTA |
 | Wake-up to 1 %                              | 50 us            | 42.2 us        | ss_hot             | extracted OTA |
-| Wake-up after the longer reset, every sample | 50 us           | 42.2 us        | ss_cold, sample 5  | extracted OTA |
+| Wake-up after the longer reset, every sample | 50 us           | 42.0 us        | ss_cold, sample 5  | extracted OTA |
 | Gain read after wake-up                     | 39.2 to 40.4 dB  | 39.78 to 39.89 dB | ss_hot, ff_hot  | extracted OTA |
 | Gain read in the second of two windows      | 39.2 to 40.4 dB  | 39.88 dB       | tt                 | extracted OTA |
-| Active power                                | 60 uW            | 42.7 uW        | tt                 | extracted OTA |
-| Input-pair gm over its typical value        | 0.75 to 1.25     | 0.88 to 1.16   | ss_hot, ff_hot     | extracted OTA |
-| Test-mode gain less normal gain             | 0.5 dB           | 0.40 dB        | ff_hot             | extracted OTA |
+| Active power                                | 60 uW            | 42.6 uW        | tt                 | extracted OTA |
+| Power-down current of the whole IP          | 50 nA (plan's aim at tt) | 13 nA  | tt                 | extracted OTA |
+| Input-pair gm over its typical value        | 0.75 to 1.25     | 0.87 to 1.16   | ss_hot, ff_hot     | extracted OTA |
+| Test-mode gain less normal gain             | 0.5 dB           | 0.39 dB        | ff_hot             | extracted OTA |
 | Phase margin, differential loop             | 45 deg           | 88.2 deg       | ff_hot             | extracted OTA |
-| Phase margin, common-mode loop (ATEST load) | 45 deg           | 56.2 deg       | ff_hot             | extracted OTA |
-| Reference start-up                          | 10 us            | 2.6 us         | ss_cold            | schematic     |
+| Phase margin, common-mode loop (ATEST load) | 45 deg           | 56.3 deg       | ff_hot             | extracted OTA |
+| Model gain less the transistors' gain       | 0.3 dB           | 0.0074 dB      | ff_hot             | model         |
+| Model closed-loop gain                      | 39.2 to 40.4 dB  | 39.79 to 39.88 dB | ss_hot, ff_hot  | model         |
+| Swing left beyond full scale and the model's ripple, every sample | 0 V | 64 mV | ss_hot, sample 9 | model      |
+| Reference start-up                          | 10 us            | 2.3 us         | ss_cold            | schematic     |
 | CHin on-resistance at 0.54 V                | 2 kohm           | 1.52 kohm      | ss_cold            | schematic     |
-| Bias test current over I0/4 (ATEST load)    | 0.98 to 1.02     | 0.988 to 1.000 | ss_hot, ff_hot     | schematic     |
+| Bias test current over I0/4 (ATEST load)    | 0.98 to 1.02     | 0.988 to 1.001 | ss_hot, ff_hot     | schematic     |
 | N+ area to substrate tie (LU.b)             | 20 um            | 10.1 um        | none               | layout        |
 | Wide-metal spacing violations               | 0                | 0              | none               | layout        |
-| Sequencer bench failures                    | 0                | 0              | none               | RTL           |
+| Sequencer bench failures (45,918 cycles)    | 0                | 0              | none               | RTL           |
 | Outputs unknown after reset                 | 0                | 0              | none               | RTL           |
+| Setup slack, slow and fast, 5 % derate      | 0 ns             | 3.84 ns        | slow               | routed        |
+| Hold slack, slow and fast, 5 % derate       | 0 ns             | 0.121 ns       | fast               | routed        |
+| Violations after detailed routing           | 0                | 0              | none               | routed        |
+| Gate-level failures, codes 5 to 7 and sequences (77 cases) | 0 | 0           | none               | routed        |
 
-Every locked transistor row is met at every corner, on the extracted OTA
-wherever the row holds fes_ota, and both stretch rows are met. The noise efficiency factor takes vn from
-the noise bench and Itot = 35.57 uA from the power bench at tt, with UT and
-4kT at 27 C. The model's gain row and the sequencer's flow rows are not
-measured, because those parts are not built; signoff/pending lists them
-with every other open item, among them the power-down current, which
-misses its 50 nA aim at ff_hot (465 nA, bias_op, schematic).
+Every locked row is met at every corner, on the extracted OTA wherever the
+row holds fes_ota, and both stretch rows are met. The noise efficiency
+factor takes vn from the noise bench and Itot = 35.53 uA from the power
+bench at tt, with UT and 4kT at 27 C. The setup slack is that of the 5 ns
+bound on PD and TSTB to the registers, the tightest path of a 10 us clock.
+The three planted faults of the amplifier (cmfb_gain, cfb_two_units,
+strobe_level) and the layout fault of the OTA (pair_finger) are caught.
+Under cfb_two_units the model's gain reads 33.80 to 33.87 dB, and it stays
+within 0.008 dB of its transistor reference, so model_gain stays met.
+signoff/pending lists what is still open.
 
 ![Layout of fes_ota](doc/fes_ota_layout.png)
 
@@ -197,11 +212,14 @@ in the last run; design notes, section 5, gives each figure's range.
 | ss_bcs_cold   | ss  | 1.08 V | -40 C       | bcs               |
 | ff_wcs_hot    | ff  | 1.32 V | 85 C        | wcs               |
 
-The whole `.ci/run` of that clone took 21.6 minutes on 8 cores and 156
+The whole `.ci/run` of that clone took 28.3 minutes on 8 cores and 183
 CPU-minutes (the user time of `time bash .ci/run`), under the 200
-CPU-minutes that keep it within 120 minutes on 2 cores. The first whole
-run on the extracted OTA took 33.7 minutes and 249 CPU-minutes; design
-notes, section 3.10, says how the benches were shortened.
+CPU-minutes that keep it within 120 minutes on 2 cores. Two one-core jobs
+outside CI ran beside it for about ten minutes of that time. The model
+bench adds about 5 CPU-minutes in its nominal runs, 9 in its sample runs
+and 5 under the Cfb fault, and the flow bench about 1. The first whole run
+on the extracted OTA took 33.7 minutes and 249 CPU-minutes; design notes,
+section 3.10, says how the benches were shortened.
 
 ## 5. Use
 
@@ -227,7 +245,7 @@ The other targets are listed in the table below.
 | `make crossings`                  | block benches at the range crossings, record in build/crossings/record.md (about 6 minutes) |
 | `make strobe_reset`               | whole IP at tt, TSTB rising 5 us after a release, record in build/strobe_reset.log |
 | `make flow`                       | fes_ctrl through the OpenROAD flow and its gate-level bench, in build/flow (about 1 minute) |
-| `make flow-window`                | window bench at tt with the routed sequencer on the kit's cell SPICE in place of d_cosim (about 16 minutes) |
+| `make flow-window`                | window bench at tt with the routed sequencer on the kit's cell SPICE in place of d_cosim (about 25 minutes) |
 | `make model-noise`                | 10 s seeded noise record of the model at tt, spectrum and 0.1 Hz to 10 Hz rms, in build/model |
 | `make model-linearity`            | model's full-scale linearity from -5 mV to +5 mV at tt, in build/model |
 | `make model-power`                | model's average power over a 1 ms window at each corner, in build/model |
