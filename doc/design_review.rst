@@ -187,7 +187,7 @@ covers it.
        extracted OTA took 33.7 minutes and 249 CPU-minutes; after the
        bench changes of design note 3.10, 21.6 minutes on 8 cores and
        156 CPU-minutes. With the model, the flow and the Cfb fault,
-       28.3 minutes and 183 CPU-minutes (commit a257d60). The model's
+       26.2 minutes and 182 CPU-minutes (commit 91c39c8). The model's
        whole-IP transient runs in its nominal runs only; its sample runs
        take 10 s to 16 s of block simulation each.
    * - DR-12

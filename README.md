@@ -125,7 +125,8 @@ periods.
 The figures below come from the sign-off runs `signoff run
 signoff/fes_ota.toml` and `signoff run signoff/feschop.toml` made by
 `.ci/run` on a clean clone on 2026-12-25 (commit a257d60). Both ended in
-SIGNOFF PASS. The Source column says what each row simulated or measured:
+SIGNOFF PASS, and the run of commit 91c39c8, which changed only documents
+and a generator outside CI, gave the same figures. The Source column says what each row simulated or measured:
 
 - extracted OTA: the whole amplifier, or fes_ota with fes_bias, with the
   drawn OTA core as extracted by signoff (Magic, wiring capacitance) and
@@ -212,14 +213,14 @@ in the last run; design notes, section 5, gives each figure's range.
 | ss_bcs_cold   | ss  | 1.08 V | -40 C       | bcs               |
 | ff_wcs_hot    | ff  | 1.32 V | 85 C        | wcs               |
 
-The whole `.ci/run` of that clone took 28.3 minutes on 8 cores and 183
-CPU-minutes (the user time of `time bash .ci/run`), under the 200
-CPU-minutes that keep it within 120 minutes on 2 cores. Two one-core jobs
-outside CI ran beside it for about ten minutes of that time. The model
-bench adds about 5 CPU-minutes in its nominal runs, 9 in its sample runs
-and 5 under the Cfb fault, and the flow bench about 1. The first whole run
-on the extracted OTA took 33.7 minutes and 249 CPU-minutes; design notes,
-section 3.10, says how the benches were shortened.
+The whole `.ci/run` of commit 91c39c8 on a clean clone with an empty HOME
+took 26.2 minutes on 8 cores and 182 CPU-minutes (the user time of `time
+bash .ci/run`), under the 200 CPU-minutes that keep it within 120 minutes
+on 2 cores. The model bench adds about 5 CPU-minutes in its nominal runs,
+9 in its sample runs and 5 under the Cfb fault, and the flow bench about
+1. The first whole run on the extracted OTA took 33.7 minutes and 249
+CPU-minutes; design notes, section 3.10, says how the benches were
+shortened.
 
 ## 5. Use
 
