@@ -8,10 +8,11 @@ feschop input noise bench
 * 100 kHz into the base band with weights 8/(n pi)^2, and the estimate is
 * that weighted mean up to the ninth harmonic. The bridge resistors are
 * noiseless.
-* The summing nodes float in the IP. Noiseless 10 Gohm bench resistors to
-* VCMI and across each Cfb give them the level that the reset leaves and
-* close the loop at DC, so the operating point converges (corners below
-* 2 Hz).
+* The summing nodes float in the IP. Noiseless bench resistors give them
+* the level that the reset leaves and close the loop at DC, so the
+* operating point converges. The 100 Mohm to VCMI keeps the nodes'
+* leakage from lifting them (corner near 150 Hz), and the 10 Gohm across
+* each Cfb leaves its corner below 1 Hz.
 
 .include analog/fes_afe.spice
 

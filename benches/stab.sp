@@ -6,9 +6,11 @@ feschop loop stability bench
 * one between the OTA outputs and the Cfb network, the common-mode one
 * between the output pins and the CMFB sense (SENP, SENN). Choppers are
 * held in P1 and TSEL is high, so OUTP carries the tester's load. The
-* summing nodes float in the IP. 10 Gohm bench resistors to VCMI and
-* across each Cfb give them the level that the reset leaves and close the
-* loop at DC, so the operating point converges (corners below 2 Hz).
+* summing nodes float in the IP. Bench resistors give them the level that
+* the reset leaves and close the loop at DC, so the operating point
+* converges. The 100 Mohm to VCMI keeps leakage from lifting them (corner
+* near 150 Hz), and the 10 Gohm across each Cfb leaves its corner below
+* 1 Hz.
 
 vddip  vdd 0 {vdd}
 vbtop  btop 0 {vdd}
