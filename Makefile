@@ -4,7 +4,7 @@
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 CORNER  ?= tt
-CONFIGS := $(filter-out %.limits.toml signoff/wip_%,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all rtl layout layout-png plots test signoff wake strobe_reset sim rules crossings flow flow-window \
         model-noise model-linearity model-power clean FORCE
@@ -47,19 +47,19 @@ signoff: rtl layout
 	@for config in $(CONFIGS); do echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 # ---- main job at one corner: wake-up and the gain read after it ----
-wake: rtl
+wake: rtl layout
 	$(SIGNOFF) sim signoff/feschop.toml wake --corner $(CORNER)
 
 # ---- strobe inside the wake reset, whole IP at tt ----
-strobe_reset: rtl
+strobe_reset: rtl layout
 	mkdir -p build
 	$(SIGNOFF) sim signoff/feschop.toml strobe_reset --corner tt -j 1 > build/strobe_reset.log 2>&1
 
-sim: rtl
+sim: rtl layout
 	$(SIGNOFF) sim signoff/feschop.toml $(BENCH) --corner $(CORNER)
 
 # ---- own kit-rule script on the drawn OTA ----
-rules:
+rules: layout
 	bash benches/layout_rules.sh
 
 # ---- sequencer through the OpenROAD flow, gate netlist in Icarus ----
@@ -85,7 +85,7 @@ MODEL_CORNERS := tt ss_cold ss_hot ff_hot
 
 # The parameters are simulated again on every call, so a changed netlist
 # never leaves a stale set behind.
-$(MODEL_RUNS)/%.params: FORCE
+$(MODEL_RUNS)/%.params: FORCE rtl layout
 	$(SIGNOFF) sim signoff/feschop.toml model --corner $* --samples 0 -j 1 --out $(MODEL_RUNS)/$*
 	cp $(MODEL_RUNS)/$*/spec/model/$*/model_params.txt $@
 
