@@ -84,6 +84,31 @@ def period_average(time, values, end, period, periods=1):
     return window_average(time, values, end - periods * period, end)
 
 
+def ripple_peak(time, values, end, period):
+    """Largest deviation from the one-period average over the period that
+    ends at 'end'."""
+    average = period_average(time, values, end, period)
+    start = end - period
+    inside = (time > start) & (time < end)
+    points = np.concatenate(([start], time[inside], [end]))
+    return float(np.abs(np.interp(points, time, values) - average).max())
+
+
+def convergence_ratio(early, late, floor):
+    """Late ripple over half the early ripple plus a floor.
+
+    A loop that settles at least halves its ripple between the reads or
+    ends within the floor, so it reads under 1. A ringing or diverging
+    loop above the floor reads over 1.
+    """
+    if floor <= 0:
+        raise MeasurementError("the floor must be positive")
+    for value in (early, late):
+        if value is None or not math.isfinite(value) or value < 0:
+            raise MeasurementError("a ripple peak is not a finite magnitude")
+    return late / (0.5 * early + floor)
+
+
 def sliding_average(time, values, period, start, step):
     """One-period average ending at each point of a uniform grid from start.
 
@@ -266,3 +291,37 @@ def read_params(path, names):
     if missing:
         raise MeasurementError(f"{path}: missing {', '.join(missing)}")
     return values
+
+
+# ----------------------------------------------------------------------
+# Noise density
+# ----------------------------------------------------------------------
+def noise_terms(frequency, density, low, high):
+    """Fit density^2 = white + flicker/f + current/f^2 between low and high.
+
+    The current term is a white current into the summing nodes, which
+    their capacitance turns into 1/f^2. Returns (white, flicker, current)
+    in V^2/Hz, V^2 and V^2 Hz. Each point is weighted by its own level, so
+    the fit follows the curve in ratio over the decades.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.shape != density.shape or frequency.ndim != 1:
+        raise MeasurementError("frequency and density differ in shape")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
+        raise MeasurementError("density record is not finite")
+    if np.any(density < 0):
+        raise MeasurementError("negative density")
+    keep = (frequency >= low) & (frequency <= high)
+    if keep.sum() < 5:
+        raise MeasurementError(f"fewer than 5 points between {low:g} and {high:g} Hz")
+    f = frequency[keep]
+    power = density[keep] ** 2
+    if np.any(power <= 0) or np.any(f <= 0):
+        raise MeasurementError("density or frequency not positive")
+    basis = np.column_stack((np.ones_like(f), 1 / f, 1 / f ** 2)) / power[:, None]
+    terms, *_ = np.linalg.lstsq(basis, np.ones_like(f), rcond=None)
+    white, flicker, current = (float(value) for value in terms)
+    if white <= 0 or flicker < 0 or current < 0:
+        raise MeasurementError("density does not fit white, 1/f and 1/f^2 terms")
+    return white, flicker, current

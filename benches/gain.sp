@@ -29,10 +29,11 @@ vtsel tsel_src 0 0
 .tran 10n {t_stop} 0 200n
 
 .control
-save v(outp) v(outn)
+save v(outp) v(outn) v(xdut.xafe.crp) v(xdut.xafe.crn)
 run
 let outd = v(outp) - v(outn)
-wrdata wave.dat outd v(outp) v(outn)
+let crd = v(xdut.xafe.crp) - v(xdut.xafe.crn)
+wrdata wave.dat outd v(outp) v(outn) crd
 let r_upper = @rbrup[resistance]
 let r_lower = @rbrlo[resistance]
 let r_ref_upper = @rrefup[resistance]

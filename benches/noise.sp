@@ -13,8 +13,8 @@ feschop input noise bench
 * operating point converges. The 100 Mohm to VCMI keeps the nodes'
 * leakage from lifting them (corner near 150 Hz), and the 10 Gohm across
 * each Cfb leaves its corner below 1 Hz.
-
-.include analog/fes_afe.spice
+* The ripple-reduction loop is held in its reset (its PD high), so CRP
+* and CRN sit at their reset level and Gm4's noise enters unchopped.
 
 vddip  vdd 0 {vdd}
 vbtop  btop 0 {vdd}
@@ -30,17 +30,27 @@ vtsel  tsel 0 0
 vrst   rst 0 0
 vshrt  shrt 0 0
 vchen  chen 0 0
+vrrlen rrlen 0 0
+vrrlpd rrlpd 0 {vdd}
 
+* ---- blocks as in fes_afe, the loop's integrator in its reset ----
+xbias vdd 0 pd vbp vbn vcmi itst                                   fes_bias
+xclk  vdd 0 clk chen pd p1 p1b p2 p2b                              fes_clkgen
+xinet vdd 0 inp inn sp sn outp outn vcmi p1 p1b p2 p2b rst shrt    fes_inet
+xota  vdd 0 sp sn outp outn outp outn vbp vbn p1 p1b p2 p2b pd crp crn fes_ota
+xrrl  vdd 0 outp outn crp crn vbp vbn p1 p1b p2 p2b rrlen rrlpd    fes_rrl
+xtmux vdd 0 outp itst tsel atest                                   fes_tmux
+
+rdcp sp vcmi 100meg noisy=0
+rdcn sn vcmi 100meg noisy=0
+rfbp sp xinet.fp 10g noisy=0
+rfbn sn xinet.fn 10g noisy=0
+
+* ---- pin loads ----
 cloadp outp  0 2p
 cloadn outn  0 2p
 catest atest 0 10p
 ratest atest 0 1meg
-
-xafe vdd 0 inp inn outp outn clk pd tsel atest rst shrt chen fes_afe
-rdcp xafe.sp xafe.vcmi 100meg noisy=0
-rdcn xafe.sn xafe.vcmi 100meg noisy=0
-rfbp xafe.sp xafe.xinet.fp 10g noisy=0
-rfbn xafe.sn xafe.xinet.fn 10g noisy=0
 
 .control
 noise v(outp,outn) vsig lin 9 100k 900k

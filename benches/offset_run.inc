@@ -21,9 +21,9 @@ vtsel tsel_src 0 0
 .tran 10n {t_stop} 0 200n
 
 .control
-save v(outp) v(outn)
+save v(outp) v(outn) v(xdut.rrlen)
 run
 let outd = v(outp) - v(outn)
-wrdata wave.dat outd v(outp) v(outn)
+wrdata wave.dat outd v(outp) v(outn) v(xdut.rrlen)
 print t_rel t_period vdd_bench > params.txt
 .endc

@@ -17,6 +17,8 @@ from fesmeas import MeasurementError, print_figure  # noqa: E402
 NOMINAL_GAIN = 100.0     # Cin over Cfb, refers the output offset to the input
 WAKE_BUDGET = 50e-6      # read point after power-down release
 SETTLE_BAND = 0.01       # wake-up band, a fraction of the final output
+CONVERGENCE_READS = 3    # periods between the two ripple reads of the offset deck
+CONVERGENCE_FLOOR = 1e-3 # ripple a settled loop may keep, V
 
 
 def open_circuit(params, reversed_bridge=False):
@@ -27,6 +29,22 @@ def open_circuit(params, reversed_bridge=False):
         reference_upper, reference_lower = reference_lower, reference_upper
     return fesmeas.bridge_open_circuit(params["vdd_bench"], upper, lower,
                                        reference_upper, reference_lower)
+
+
+def ripple_figures(time, outd, end, period, suffix):
+    """Ripple peak of the period that ends at 'end', and its square-wave part.
+
+    The peak holds the glitch at each chopper edge as well as the square
+    wave in step with the phases. The square-wave part is half the
+    difference of the two half-period averages, which is what an OTA
+    offset leaves and what the ripple-reduction loop removes.
+    """
+    peak = fesmeas.ripple_peak(time, outd, end, period)
+    first = fesmeas.window_average(time, outd, end - period, end - period / 2)
+    second = fesmeas.window_average(time, outd, end - period / 2, end)
+    print_figure(f"ripple{suffix}_mv", peak * 1e3)
+    print_figure(f"ripple_square{suffix}_mv", abs(first - second) / 2 * 1e3)
+    return peak
 
 
 def segment(time, values, start, stop):
@@ -108,7 +126,7 @@ def wake_release(folder):
 
 
 def gain(folder):
-    time, wave = fesmeas.read_wrdata(folder / "wave.dat", ["outd", "outp", "outn"])
+    time, wave = fesmeas.read_wrdata(folder / "wave.dat", ["outd", "outp", "outn", "crd"])
     params = fesmeas.read_params(folder / "params.txt",
                                  ["t_rel", "t_flip", "t_period", "vdd_bench",
                                   "r_upper", "r_lower", "r_ref_upper", "r_ref_lower"])
@@ -119,27 +137,40 @@ def gain(folder):
     vin_negative = open_circuit(params, True)
     _, outp = segment(time, wave["outp"], params["t_rel"] + 4 * period, time[-1])
     _, outn = segment(time, wave["outn"], params["t_rel"] + 4 * period, time[-1])
+    ripple_positive = ripple_figures(time, wave["outd"], params["t_flip"], period, "_pos")
+    ripple_negative = ripple_figures(time, wave["outd"], time[-1], period, "_neg")
 
     print_figure("vin_oc_mv", vin_positive * 1e3)
     print_figure("out_high_v", max(outp.max(), outn.max()))
     print_figure("out_low_v", min(outp.min(), outn.min()))
+    print_figure("crd_pos_mv", fesmeas.period_average(time, wave["crd"], params["t_flip"], period) * 1e3)
+    print_figure("crd_neg_mv", fesmeas.period_average(time, wave["crd"], time[-1], period) * 1e3)
+    print_figure("ripple_fs_mv", fesmeas.worst(ripple_positive, ripple_negative) * 1e3)
     print_figure("gain_db", fesmeas.gain_db(positive, negative, vin_positive, vin_negative))
 
 
 def offset(folder):
-    time, wave = fesmeas.read_wrdata(folder / "wave.dat", ["outd", "outp", "outn"])
+    time, wave = fesmeas.read_wrdata(folder / "wave.dat", ["outd", "outp", "outn", "rrlen"])
     params = fesmeas.read_params(folder / "params.txt", ["t_rel", "t_period", "vdd_bench"])
     period = params["t_period"]
     average = fesmeas.period_average(time, wave["outd"], time[-1], period, 4)
-    _, window = segment(time, wave["outd"], time[-1] - 4 * period, time[-1])
     _, outp = segment(time, wave["outp"], time[-1] - 4 * period, time[-1])
     _, outn = segment(time, wave["outn"], time[-1] - 4 * period, time[-1])
     vos = average / NOMINAL_GAIN
 
+    # the two reads sit 3 and 6 periods after RRLEN rises
+    enable = first_rise(time, wave["rrlen"], params["vdd_bench"] / 2, params["t_rel"])
+    early_end = time[-1] - CONVERGENCE_READS * period
+    if early_end < enable + 2 * period:
+        raise MeasurementError(f"RRLEN rises at {enable:g}, too late for the early ripple read")
+    early = ripple_figures(time, wave["outd"], early_end, period, "_early")
+    late = ripple_figures(time, wave["outd"], time[-1], period, "_rest")
+
     print_figure("vos_uv", vos * 1e6)
-    print_figure("ripple_peak_v", abs(window - average).max())
+    print_figure("rrlen_us", (enable - params["t_rel"]) * 1e6)
     print_figure("out_high_v", max(outp.max(), outn.max()))
     print_figure("out_low_v", min(outp.min(), outn.min()))
+    print_figure("convergence", fesmeas.convergence_ratio(early, late, CONVERGENCE_FLOOR))
     print_figure("vos_abs_uv", abs(vos) * 1e6)
 
 

@@ -10,7 +10,8 @@ feschop loop stability bench
 * the reset leaves and close the loop at DC, so the operating point
 * converges. The 100 Mohm to VCMI keeps leakage from lifting them (corner
 * near 150 Hz), and the 10 Gohm across each Cfb leaves its corner below
-* 1 Hz.
+* 1 Hz. The ripple-reduction loop is held in its reset (its PD high), as
+* its integrator has no DC level of its own while it holds.
 
 vddip  vdd 0 {vdd}
 vbtop  btop 0 {vdd}
@@ -25,11 +26,14 @@ vtsel  tsel 0 {vdd}
 vrst   rst  0 0
 vshrt  shrt 0 0
 vchen  chen 0 0
+vrrlen rrlen 0 0
+vrrlpd rrlpd 0 {vdd}
 
 xbias vdd 0 pd vbp vbn vcmi itst                               fes_bias
 xclk  vdd 0 clk chen pd p1 p1b p2 p2b                          fes_clkgen
 xinet vdd 0 inp inn sp sn outp_fb outn_fb vcmi p1 p1b p2 p2b rst shrt fes_inet
-xota  vdd 0 sp sn outp outn senp senn vbp vbn p1 p1b p2 p2b pd fes_ota
+xota  vdd 0 sp sn outp outn senp senn vbp vbn p1 p1b p2 p2b pd crp crn fes_ota
+xrrl  vdd 0 outp outn crp crn vbp vbn p1 p1b p2 p2b rrlen rrlpd fes_rrl
 xtmux vdd 0 outp itst tsel atest                               fes_tmux
 rdcp  sp vcmi 100meg
 rdcn  sn vcmi 100meg

@@ -216,3 +216,63 @@ def test_params_plot_prefix_dropped():
     params = fesmeas.read_params(CASES / "params_plots.txt", ["t_rel", "r_upper"])
     assert params["t_rel"] == pytest.approx(20.001e-6, rel=1e-12)
     assert params["r_upper"] == pytest.approx(4958.3333333, rel=1e-9)
+
+
+# ----------------------------------------------------------------------
+# Ripple and convergence
+# ----------------------------------------------------------------------
+def test_ripple_peak_of_square_wave():
+    time = dense_time(3 * PERIOD)
+    values = chopped(time, 0.25, 2e-3)
+    assert fesmeas.ripple_peak(time, values, 3 * PERIOD, PERIOD) == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_ripple_peak_reads_last_period_only():
+    time = dense_time(4 * PERIOD)
+    values = chopped(time, 0.0, 1e-3) + np.where(time < 2 * PERIOD, 0.05 * chopped(time, 0.0, 1.0), 0.0)
+    assert fesmeas.ripple_peak(time, values, 4 * PERIOD, PERIOD) == pytest.approx(1e-3, rel=1e-3)
+    assert fesmeas.ripple_peak(time, values, 2 * PERIOD, PERIOD) == pytest.approx(51e-3, rel=1e-3)
+
+
+def test_ripple_peak_outside_record_fails():
+    time = dense_time(2 * PERIOD)
+    with pytest.raises(MeasurementError):
+        fesmeas.ripple_peak(time, chopped(time, 0.0, 1e-3), 3 * PERIOD, PERIOD)
+
+
+def test_convergence_ratio():
+    assert fesmeas.convergence_ratio(20e-3, 2e-3, 1e-3) == pytest.approx(2e-3 / 11e-3)
+    assert fesmeas.convergence_ratio(0.4e-3, 0.4e-3, 1e-3) < 1
+    assert fesmeas.convergence_ratio(10e-3, 10e-3, 1e-3) > 1
+    assert fesmeas.convergence_ratio(4e-3, 6e-3, 1e-3) > 1
+
+
+@pytest.mark.parametrize("early, late, floor", [(-1e-3, 1e-3, 1e-3), (1e-3, math.nan, 1e-3),
+                                                (1e-3, 1e-3, 0.0)])
+def test_convergence_ratio_refuses(early, late, floor):
+    with pytest.raises(MeasurementError):
+        fesmeas.convergence_ratio(early, late, floor)
+
+
+# ----------------------------------------------------------------------
+# Noise terms
+# ----------------------------------------------------------------------
+def test_noise_terms_known_answer():
+    frequency = np.logspace(0, 7, 71)
+    white, flicker, current = 4e-16, 4.8e-12, 1.7e-8
+    density = np.sqrt(white + flicker / frequency + current / frequency ** 2)
+    found = fesmeas.noise_terms(frequency, density, 300, 1e6)
+    assert found == pytest.approx((white, flicker, current), rel=1e-6)
+    assert found[1] / found[0] == pytest.approx(12e3, rel=1e-6)
+
+
+def test_noise_terms_refuses_short_or_garbled():
+    frequency = np.logspace(0, 7, 71)
+    density = np.full_like(frequency, 20e-9)
+    with pytest.raises(MeasurementError):
+        fesmeas.noise_terms(frequency, density, 2e6, 3e6)
+    with pytest.raises(MeasurementError):
+        fesmeas.noise_terms(frequency, -density, 300, 1e6)
+    density[40] = math.nan
+    with pytest.raises(MeasurementError):
+        fesmeas.noise_terms(frequency, density, 300, 1e6)

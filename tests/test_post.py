@@ -56,8 +56,10 @@ def test_gain_of_known_waveform(tmp_path, capsys):
     time = np.linspace(0, 220e-6, 44001)
     flip = 120e-6
     level = 0.48 * settle(time, 20e-6, 3e-6) - 0.96 * settle(time, flip, 3e-6)
-    outd = level + chopped(time, 0.1)
-    write_run(tmp_path, time, [outd, 0.55 + outd / 2, 0.55 - outd / 2],
+    # ripple 0.1 V before the flip, 1 mV at the end
+    outd = level + chopped(time, np.where(time < flip, 0.1, 1e-3))
+    crd = np.where(time < flip, 0.02, -0.03)
+    write_run(tmp_path, time, [outd, 0.55 + outd / 2, 0.55 - outd / 2, crd],
               bridge({"t_rel": 20e-6, "t_flip": flip, "t_period": PERIOD}))
     assert post.main(["post.py", "gain", str(tmp_path)]) == 0
     result = figures(capsys)
@@ -65,26 +67,68 @@ def test_gain_of_known_waveform(tmp_path, capsys):
     # 0.96 V for 10 mV is a gain of 96
     assert result["gain_db"] == pytest.approx(20 * np.log10(96.0), abs=2e-3)
     assert result["out_high_v"] == pytest.approx(0.55 + 0.29, abs=2e-3)
+    assert result["ripple_pos_mv"] == pytest.approx(100.0, abs=0.5)
+    assert result["ripple_square_pos_mv"] == pytest.approx(100.0, abs=0.5)
+    assert result["ripple_neg_mv"] == pytest.approx(1.0, abs=0.05)
+    assert result["ripple_fs_mv"] == pytest.approx(100.0, abs=0.5)
+    assert result["crd_pos_mv"] == pytest.approx(20.0, abs=0.05)
+    assert result["crd_neg_mv"] == pytest.approx(-30.0, abs=1e-6)
+
+
+def test_gain_ripple_worst_in_either_order(tmp_path, capsys):
+    time = np.linspace(0, 220e-6, 44001)
+    flip = 120e-6
+    level = 0.48 * settle(time, 20e-6, 3e-6) - 0.96 * settle(time, flip, 3e-6)
+    outd = level + chopped(time, np.where(time < flip, 1e-3, 0.1))
+    write_run(tmp_path, time, [outd, 0.55 + outd / 2, 0.55 - outd / 2, np.zeros_like(time)],
+              bridge({"t_rel": 20e-6, "t_flip": flip, "t_period": PERIOD}))
+    assert post.main(["post.py", "gain", str(tmp_path)]) == 0
+    assert figures(capsys)["ripple_fs_mv"] == pytest.approx(100.0, abs=0.5)
 
 
 def test_gain_with_swapped_output_fails(tmp_path, capsys):
     time = np.linspace(0, 220e-6, 44001)
     outd = -(0.48 * settle(time, 20e-6, 3e-6) - 0.96 * settle(time, 120e-6, 3e-6))
-    write_run(tmp_path, time, [outd, outd, outd],
+    write_run(tmp_path, time, [outd, outd, outd, outd],
               bridge({"t_rel": 20e-6, "t_flip": 120e-6, "t_period": PERIOD}))
     assert post.main(["post.py", "gain", str(tmp_path)]) == 1
 
 
-def test_offset_of_known_waveform(tmp_path, capsys):
+def offset_run(folder, ripple, enable=60e-6):
     time = np.linspace(0, 120e-6, 24001)
-    outd = -3.0e-3 + chopped(time, 0.15)
-    write_run(tmp_path, time, [outd, 0.55 + outd / 2, 0.55 - outd / 2],
+    outd = -3.0e-3 + chopped(time, ripple(time))
+    rrlen = np.where(time > enable, VDD, 0.0)
+    write_run(folder, time, [outd, 0.55 + outd / 2, 0.55 - outd / 2, rrlen],
               {"t_rel": 20e-6, "t_period": PERIOD, "vdd_bench": VDD})
-    assert post.main(["post.py", "offset", str(tmp_path)]) == 0
+    return post.main(["post.py", "offset", str(folder)])
+
+
+def test_offset_of_known_waveform(tmp_path, capsys):
+    # ripple 20 mV until 80 us, then 0.5 mV
+    assert offset_run(tmp_path, lambda time: np.where(time < 80e-6, 20e-3, 0.5e-3)) == 0
     result = figures(capsys)
     assert result["vos_uv"] == pytest.approx(-30.0, abs=0.5)
     assert result["vos_abs_uv"] == pytest.approx(30.0, abs=0.5)
-    assert result["ripple_peak_v"] == pytest.approx(0.15, abs=1e-3)
+    assert result["rrlen_us"] == pytest.approx(40.0, abs=0.01)
+    assert result["ripple_early_mv"] == pytest.approx(0.5, abs=0.01)
+    assert result["ripple_rest_mv"] == pytest.approx(0.5, abs=0.01)
+    assert result["convergence"] == pytest.approx(0.5 / 1.25, abs=0.01)
+
+
+def test_offset_growing_ripple_fails_convergence(tmp_path, capsys):
+    assert offset_run(tmp_path, lambda time: np.where(time < 95e-6, 3e-3, 6e-3)) == 0
+    result = figures(capsys)
+    assert result["ripple_early_mv"] == pytest.approx(3.0, abs=0.01)
+    assert result["ripple_rest_mv"] == pytest.approx(6.0, abs=0.01)
+    assert result["convergence"] > 1
+
+
+def test_offset_without_rrlen_rise_fails(tmp_path):
+    assert offset_run(tmp_path, lambda time: np.full_like(time, 1e-3), enable=200e-6) == 1
+
+
+def test_offset_with_late_rrlen_fails(tmp_path):
+    assert offset_run(tmp_path, lambda time: np.full_like(time, 1e-3), enable=85e-6) == 1
 
 
 def test_wake_takes_the_slower_release(tmp_path, capsys):

@@ -27,6 +27,8 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 WAKE_VECTORS = ["outd", "sumcm", "rst", "outp", "outn", "pairvsd"]
 FIGURE_SIZE = (6.0, 3.4)
 DPI = 90
+NOISE_FIT_LOW = 300.0     # above the bench paths' corner
+NOISE_FIT_HIGH = 300e3    # below the loop's roll-off
 
 
 def figures(path):
@@ -97,23 +99,40 @@ def read_density(path):
 
 
 def plot_noise(spec, out):
+    """Held density at each corner with its white and 1/f fit.
+
+    Below about 300 Hz the bench's 100 Mohm paths from the summing nodes
+    to VCMI cut the signal gain, so the input-referred density there is
+    the bench's, not the amplifier's. Between that and a few kHz a white
+    current into the summing nodes rises as 1/f^2. Only the white and 1/f
+    terms belong to the held OTA, and their crossing is its 1/f corner.
+    """
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    corners = {}
     for index, corner in enumerate(CORNERS):
         folder = spec / "noise" / corner
         frequency, density = read_density(folder / "density.dat")
         white = need(figures(folder / "run.log"), "vn_white_nv", folder / "run.log")
-        axes.loglog(frequency, density * 1e9, lw=1.0, color=f"C{index}", label=corner)
+        fit_white, flicker, _ = fesmeas.noise_terms(frequency, density, NOISE_FIT_LOW, NOISE_FIT_HIGH)
+        corners[corner] = flicker / fit_white
+        axes.loglog(frequency, density * 1e9, lw=1.0, color=f"C{index}",
+                    label=f"{corner}, 1/f corner {corners[corner] / 1e3:.0f} kHz")
+        axes.loglog(frequency, np.sqrt(fit_white + flicker / frequency) * 1e9, lw=0.7, ls=":",
+                    color=f"C{index}")
         axes.axhline(white, lw=0.8, ls="--", color=f"C{index}")
+    axes.axvspan(frequency[0], NOISE_FIT_LOW, color="0.9", lw=0)
+    axes.text(1.5, 45, "bench's DC paths", fontsize=6, color="0.3")
     axes.axhline(40, lw=0.8, color="k", label="40 nV/rtHz limit")
     axes.axvline(100e3, lw=0.6, ls=":", color="0.4")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise (nV/rtHz)")
-    axes.set_title("Held amplifier; dashed: white level after chopper folding", fontsize=9)
-    axes.legend(fontsize=7, loc="upper right")
+    axes.set_title("Held amplifier; dashed: folded white level; dotted: OTA's white and 1/f", fontsize=8)
+    axes.legend(fontsize=6, loc="upper right")
     axes.grid(alpha=0.3, which="both")
     figure.tight_layout()
     figure.savefig(out / "noise_density.png", dpi=DPI)
     plt.close(figure)
+    return corners
 
 
 # ----------------------------------------------------------------------
@@ -171,12 +190,14 @@ def main(argv):
     out.mkdir(parents=True, exist_ok=True)
     try:
         corner, value = plot_wake(spec, out)
-        plot_noise(spec, out)
+        corners = plot_noise(spec, out)
         plot_offset(spec, out)
     except (MeasurementError, OSError, ValueError) as error:
         print(f"plot_curves.py: {error}", file=sys.stderr)
         return 1
     print(f"wake-up plotted at {corner} ({value:g} us)")
+    for name, frequency in corners.items():
+        print(f"1/f corner of the held OTA at {name}: {frequency / 1e3:.1f} kHz")
     return 0
 
 
