@@ -52,6 +52,10 @@ cloadn outn  0 2p
 catest atest 0 10p
 ratest atest 0 1meg
 
+* The default 100 Newton steps leave the held operating point to the
+* transient fallback at ff_hot. With 1000 it converges in DC.
+.option itl1=1000
+
 .control
 noise v(outp,outn) vsig lin 9 100k 900k
 setplot noise1
