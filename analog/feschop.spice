@@ -9,12 +9,12 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .subckt feschop VDD VSS INP INN OUTP OUTN CLK PD TSTB TSEL ATEST BUSY
-xafe VDD VSS INP INN OUTP OUTN CLK PD TSEL ATEST RST SHRT CHEN fes_afe
+xafe VDD VSS INP INN OUTP OUTN CLK PD TSEL ATEST RST SHRT CHEN RRLEN fes_afe
 
 * ---- sequencer ----
-adigin  [CLK PD TSTB] [dclk dpd dtstb]                    fes_ctrl_in
-actrl   [dclk dpd dtstb] [drst dshrt dchen dbusy]         fes_ctrl_cosim
-adigout [drst dshrt dchen dbusy] [rstd shrtd chend busyd] fes_ctrl_out
+adigin  [CLK PD TSTB] [dclk dpd dtstb]                                fes_ctrl_in
+actrl   [dclk dpd dtstb] [drst dshrt dchen dbusy drrlen]              fes_ctrl_cosim
+adigout [drst dshrt dchen dbusy drrlen] [rstd shrtd chend busyd rrlend] fes_ctrl_out
 
 .model fes_ctrl_in    adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model fes_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fes_ctrl"] delay=100p
@@ -25,4 +25,5 @@ xrstbuf  RST  rstd  VDD VSS sg13g2_buf_2
 xshrtbuf SHRT shrtd VDD VSS sg13g2_buf_2
 xchenbuf CHEN chend VDD VSS sg13g2_buf_2
 xbusybuf BUSY busyd VDD VSS sg13g2_buf_2
+xrrlbuf  RRLEN rrlend VDD VSS sg13g2_buf_2
 .ends feschop

@@ -387,7 +387,8 @@ rrefup btop inn  5k
 rreflo inn  bbot 5k
 
 * The sequencer's wake reset is driven from sources: PD falls 1 us
-* before a CLK edge and RST and SHRT fall on the next edge but one.
+* before a CLK edge, RST and SHRT fall on the next edge but one and
+* RRLEN rises two periods after them.
 vclk   clk_src 0 pulse(0 {{vdd}} {{tclk-0.5n}} 1n 1n {{0.5*tclk-1n}} {{tclk}})
 rclk   clk_src clk 1k
 vpd    pd_src 0 pwl(0 {{vdd}} {{t_rel}} {{vdd}} {{t_rel+1n}} 0)
@@ -398,13 +399,15 @@ vshrt  shrt_src 0 pwl(0 {{vdd}} {{t_run}} {{vdd}} {{t_run+1n}} 0)
 rshrt  shrt_src shrt 1k
 vchen  chen_src 0 {{vdd}}
 rchen  chen_src chen 1k
+vrrlen rrlen_src 0 pwl(0 0 {{t_run+2*tclk}} 0 {{t_run+2*tclk+1n}} {{vdd}})
+rrrlen rrlen_src rrlen 1k
 vtsel  tsel 0 0
 
 cloadp outp  0 2p
 cloadn outn  0 2p
 catest atest 0 10p
 ratest atest 0 1meg
-xafe vdd 0 inp inn outp outn clk pd tsel atest rst shrt chen fes_afe
+xafe vdd 0 inp inn outp outn clk pd tsel atest rst shrt chen rrlen fes_afe
 
 .csparam t_rel  = {{t_rel}}
 .csparam t_run  = {{t_run}}

@@ -30,13 +30,14 @@ vtsel  tsel 0 0
 vrst   rst 0 0
 vshrt  shrt 0 0
 vchen  chen 0 0
+vrrlen rrlen 0 0
 
 cloadp outp  0 2p
 cloadn outn  0 2p
 catest atest 0 10p
 ratest atest 0 1meg
 
-xafe vdd 0 inp inn outp outn clk pd tsel atest rst shrt chen fes_afe
+xafe vdd 0 inp inn outp outn clk pd tsel atest rst shrt chen rrlen fes_afe
 rdcp xafe.sp xafe.vcmi 100meg noisy=0
 rdcn xafe.sn xafe.vcmi 100meg noisy=0
 rfbp xafe.sp xafe.xinet.fp 10g noisy=0

@@ -5,7 +5,8 @@
 
 module fes_ctrl #(
     parameter int HOLD_PERIODS = 4,   // N_T, clock periods in each test state
-    parameter int WAKE_EDGES   = 2    // rising edges after power-down release
+    parameter int WAKE_EDGES   = 2,   // rising edges after power-down release
+    parameter int RRL_EDGES    = 2    // rising edges from normal mode to RRLEN
 ) (
     input  logic clk,
     input  logic pd,
@@ -13,7 +14,8 @@ module fes_ctrl #(
     output logic rst,
     output logic shrt,
     output logic chen,
-    output logic busy
+    output logic busy,
+    output logic rrlen
 );
 
     // State codes 5 to 7 are unused and decode as WAKE
@@ -36,10 +38,12 @@ module fes_ctrl #(
     logic                  strobe_last;
     logic                  sample_normal;
     logic                  strobe_rise;
+    logic                  strobe_rise_next;
     logic                  rst_next;
     logic                  shrt_next;
     logic                  chen_next;
     logic                  busy_next;
+    logic                  rrlen_next;
 
     // ------------------------------------------------------------------
     // Strobe synchroniser and rising-edge detect
@@ -65,6 +69,9 @@ module fes_ctrl #(
 
     assign strobe_rise = strobe_sync[1] & ~strobe_last;
 
+    // strobe_rise as it will be after the next edge
+    assign strobe_rise_next = strobe_sync[0] & ~strobe_sync[1] & sample_normal;
+
     // ------------------------------------------------------------------
     // Next state
     // ------------------------------------------------------------------
@@ -83,9 +90,13 @@ module fes_ctrl #(
                     count_next = '0;
                 end
             end
+            // The count runs up to RRL_EDGES and stays there
             NORMAL: begin
-                count_next = '0;
-                if (strobe_rise) state_next = SHORT;
+                if (count >= COUNT_BITS'(RRL_EDGES)) count_next = COUNT_BITS'(RRL_EDGES);
+                if (strobe_rise) begin
+                    state_next = SHORT;
+                    count_next = '0;
+                end
             end
             SHORT: begin
                 if (count >= COUNT_BITS'(HOLD_PERIODS - 1)) begin
@@ -131,6 +142,12 @@ module fes_ctrl #(
         endcase
     end
 
+    // RRLEN rises RRL_EDGES edges into normal mode and falls as SHORT
+    // begins. It does not rise when SHORT begins on the edge after, so
+    // the integrator never runs for a single period.
+    assign rrlen_next = (state_next == NORMAL) && (count_next == COUNT_BITS'(RRL_EDGES)) &&
+                        (rrlen || !strobe_rise_next);
+
     // ------------------------------------------------------------------
     // Registers, cleared by power-down
     // ------------------------------------------------------------------
@@ -142,6 +159,7 @@ module fes_ctrl #(
             shrt  <= 1'b1;
             chen  <= 1'b1;
             busy  <= 1'b1;
+            rrlen <= 1'b0;
         end else begin
             state <= state_next;
             count <= count_next;
@@ -149,6 +167,7 @@ module fes_ctrl #(
             shrt  <= shrt_next;
             chen  <= chen_next;
             busy  <= busy_next;
+            rrlen <= rrlen_next;
         end
     end
 
