@@ -12,22 +12,24 @@ module fes_ctrl_tb;
     localparam int  WAKE_EDGES     = 2;
     localparam int  TEST_EDGES     = 3 * HOLD + 2;    // SHORT, STOP, STEP and the closing reset
     localparam int  START_EDGES    = 2;               // first high sample to SHORT
+    localparam int  RRL_EDGES      = 2;               // normal mode to RRLEN
     localparam real PERIOD         = 10000.0;         // 100 kHz
     localparam real HALF           = PERIOD / 2;
     localparam real WINDOW         = 0.5;             // synchroniser setup and hold, each side
     localparam real SETTLE         = 0.001;
-    localparam int  PHASES         = 19;
+    localparam int  PHASES         = 20;
+    localparam int  TARGETS        = 23;
     localparam int  RANDOM_PERIODS = 20000;
 
     logic clk = 1'b0;
     logic pd;
     logic tstb = 1'b0;
-    logic rst, shrt, chen, busy;
+    logic rst, shrt, chen, busy, rrlen;
 
     // The defaults are the product's, so none is overridden
     fes_ctrl dut (
         .clk(clk), .pd(pd), .tstb(tstb),
-        .rst(rst), .shrt(shrt), .chen(chen), .busy(busy)
+        .rst(rst), .shrt(shrt), .chen(chen), .busy(busy), .rrlen(rrlen)
     );
 
     int seed            = 20261225;
@@ -38,9 +40,13 @@ module fes_ctrl_tb;
     int sequences       = 0;
     int completed       = 0;
     int pd_checks       = 0;
+    int rrl_run         = 0;
     int forks           = 0;
     int window_started  = 0;
     int window_ignored  = 0;
+    int rrl_rises       = 0;
+    int rrl_kept_low    = 0;
+    int rrl_short_runs  = 0;
     int pd_cover     [PHASES];
     int stop_cover   [2][PHASES];
     int strobe_cover [PHASES];
@@ -53,7 +59,8 @@ module fes_ctrl_tb;
     // is taken when it is sampled low on an edge that ends in normal mode
     // and high on the next one, and SHORT begins two edges later. The
     // operating rules do not state CHEN in the resets, and the model keeps
-    // it high.
+    // it high. In normal mode the edges are counted up to RRL_EDGES, where
+    // RRLEN rises unless SHORT begins on the next edge.
     typedef enum logic [1:0] {DOWN, RESET, NORMAL, TEST} mode_t;
 
     typedef struct packed {
@@ -61,6 +68,7 @@ module fes_ctrl_tb;
         logic [4:0] edges;
         logic       armed;
         logic [1:0] start_in;
+        logic       rrl;
     } model_t;
 
     localparam int CANDIDATES = 4;
@@ -103,6 +111,7 @@ module fes_ctrl_tb;
                 end
             end
             NORMAL: begin
+                if (now.edges < RRL_EDGES) next.edges = now.edges + 1;
                 if (now.start_in != 0) begin
                     next.start_in = now.start_in - 1;
                     if (next.start_in == 0) begin
@@ -116,27 +125,30 @@ module fes_ctrl_tb;
 
         if (next.mode == NORMAL && now.armed && sample === 1'b1) next.start_in = START_EDGES;
         next.armed = (next.mode == NORMAL) && (sample === 1'b0);
+        next.rrl = (next.mode == NORMAL) && (next.edges == RRL_EDGES) &&
+                   (now.rrl || next.start_in != 1);
         return next;
     endfunction
 
-    // rst, shrt, chen, busy
-    function automatic logic [3:0] levels(model_t state);
+    // rst, shrt, chen, busy, rrlen
+    function automatic logic [4:0] levels(model_t state);
         case (state.mode)
-            NORMAL: return 4'b0010;
+            NORMAL: return {4'b0010, state.rrl};
             TEST:
-                if (state.edges < HOLD)          return 4'b0111;   // SHORT
-                else if (state.edges < 2 * HOLD) return 4'b0101;   // STOP
-                else if (state.edges < 3 * HOLD) return 4'b0001;   // STEP
-                else                             return 4'b1111;   // closing reset
-            default: return 4'b1111;                               // power-down, wake reset
+                if (state.edges < HOLD)          return 5'b01110;   // SHORT
+                else if (state.edges < 2 * HOLD) return 5'b01010;   // STOP
+                else if (state.edges < 3 * HOLD) return 5'b00010;   // STEP
+                else                             return 5'b11110;   // closing reset
+            default: return 5'b11110;                               // power-down, wake reset
         endcase
     endfunction
 
-    // Wake reset 0 and 1, normal mode 2 to 4, sequence periods 5 to 18
+    // Wake reset 0 and 1, normal mode 2 to 4 and 19 (RRLEN high),
+    // sequence periods 5 to 18
     function automatic int phase_index(model_t state);
         case (state.mode)
             RESET:   return state.edges;
-            NORMAL:  return (state.start_in == 2) ? 3 : (state.start_in == 1) ? 4 : 2;
+            NORMAL:  return (state.start_in == 2) ? 3 : (state.start_in == 1) ? 4 : state.rrl ? 19 : 2;
             TEST:    return 5 + state.edges;
             default: return -1;
         endcase
@@ -149,6 +161,14 @@ module fes_ctrl_tb;
 
     function automatic int edges_of(model_t state);
         return state.edges;
+    endfunction
+
+    function automatic bit rrl_of(model_t state);
+        return state.rrl;
+    endfunction
+
+    function automatic int start_in_of(model_t state);
+        return state.start_in;
     endfunction
 
     function automatic bit holds(model_t state);
@@ -190,9 +210,9 @@ module fes_ctrl_tb;
     // than one exists only after a strobe inside the window of the edge
     // that begins normal mode.
     task automatic check(string where);
-        logic [3:0] seen;
+        logic [4:0] seen;
         int         kept;
-        seen = {rst, shrt, chen, busy};
+        seen = {rst, shrt, chen, busy, rrlen};
         checks = checks + 1;
         kept = 0;
         for (int index = 0; index < candidates; index++)
@@ -203,12 +223,15 @@ module fes_ctrl_tb;
         if (kept == 0) begin
             failures = failures + 1;
             if (failures <= 10)
-                $display("FAIL at %t %s: rst shrt chen busy = %b, expected %b",
+                $display("FAIL at %t %s: rst shrt chen busy rrlen = %b, expected %b",
                          $realtime, where, seen, levels(candidate[0]));
         end else begin
+            // RRLEN can tell the candidates apart before BUSY does
             if (candidates > 1 && kept == 1) begin
-                if (mode_of(candidate[0]) == TEST) window_started = window_started + 1;
-                else                            window_ignored = window_ignored + 1;
+                if (mode_of(candidate[0]) == TEST || start_in_of(candidate[0]) != 0)
+                    window_started = window_started + 1;
+                else
+                    window_ignored = window_ignored + 1;
             end
             candidates = kept;
         end
@@ -305,6 +328,18 @@ module fes_ctrl_tb;
                 completed = completed + 1;
         end
 
+        // RRLEN coverage
+        if (candidates == 1 && previous_count == 1) begin
+            if (rrl_of(candidate[0]) && !rrl_of(previous[0])) rrl_rises = rrl_rises + 1;
+            if (mode_of(candidate[0]) == NORMAL && edges_of(candidate[0]) == RRL_EDGES &&
+                mode_of(previous[0]) == NORMAL && edges_of(previous[0]) == RRL_EDGES - 1 &&
+                !rrl_of(candidate[0]))
+                rrl_kept_low = rrl_kept_low + 1;
+            if (mode_of(candidate[0]) == TEST && rrl_of(previous[0]) && rrl_run == RRL_EDGES)
+                rrl_short_runs = rrl_short_runs + 1;
+        end
+        rrl_run = (candidates == 1 && rrl_of(candidate[0])) ? rrl_run + 1 : 0;
+
         #(WINDOW);
         if (opened && pd === 1'b0 && pd_changed < edge_at &&
             (near(tstb_changed, edge_at) || near(tstb_changed_before, edge_at))) begin
@@ -321,7 +356,7 @@ module fes_ctrl_tb;
     end
 
     // Outputs change only on a CLK edge or a PD change
-    always @(rst or shrt or chen or busy) begin : output_watch
+    always @(rst or shrt or chen or busy or rrlen) begin : output_watch
         #(SETTLE);
         check("after an output changes");
     end
@@ -504,8 +539,9 @@ module fes_ctrl_tb;
     // Strobe rising in the wake reset
     // ------------------------------------------------------------------
     // The release comes at 'wake_at' after edge 0, so the wake reset ends
-    // on edge 2 (2 PERIOD). The strobe rises at 'rise', falls 2.3 periods
-    // later and rises again in normal mode after any sequence it started.
+    // on edge 2 (2 PERIOD) and RRLEN rises on edge 4. The strobe rises at
+    // 'rise', falls 2.3 periods later and rises again in normal mode after
+    // any sequence it started.
     task automatic wake_case(real wake_at, real rise);
         int  first;
         real opening;
@@ -561,7 +597,8 @@ module fes_ctrl_tb;
     // ------------------------------------------------------------------
     // Timeline of period 'target': 0 and 1 wake reset, 2 normal mode with
     // the strobe rising, 3 and 4 strobe taken, 5 to 18 the sequence,
-    // 19 normal mode. A strobe at 40.5 periods checks the recovery.
+    // 19 and 20 normal mode, 21 on with RRLEN high. A strobe at 40.5
+    // periods checks the recovery.
     task automatic plan_timeline();
         plan(1.0, EVENT_PD, 1'b0);
         plan(2.5 * PERIOD, EVENT_TSTB, 1'b1);
@@ -692,8 +729,8 @@ module fes_ctrl_tb;
         release_at[1] = HALF;
         release_at[2] = PERIOD - 1.0;
         for (int kind = 0; kind < 3; kind++) begin
-            for (int step_number = 0; step_number <= 20; step_number++)
-                if (step_number != 8 && step_number != 16)
+            for (int step_number = 0; step_number < 32; step_number++)
+                if (step_number % 8 != 0 || step_number == 0)
                     wake_case(release_at[kind], step_number * PERIOD / 8);
             for (int index = 0; index < 3; index++) begin
                 if (PERIOD - edge_near(index) > release_at[kind])
@@ -724,7 +761,7 @@ module fes_ctrl_tb;
 
         // PD in every state and count, as a pulse within the period and
         // as a longer power-down
-        for (int target = 0; target < 20; target++) begin
+        for (int target = 0; target < TARGETS; target++) begin
             if (target > 0) begin
                 pd_case(target, 0.0, 0.3 * PERIOD);
                 pd_case(target, 0.0, 1.7 * PERIOD);
@@ -737,7 +774,7 @@ module fes_ctrl_tb;
         end
 
         // CLK held high and held low in every state and count
-        for (int target = 0; target < 20; target++) begin
+        for (int target = 0; target < TARGETS; target++) begin
             stop_case(target, 1'b1, (3 + draw(8)) * PERIOD + draw_ns(PERIOD));
             stop_case(target, 1'b0, (3 + draw(8)) * PERIOD + draw_ns(PERIOD));
         end
@@ -756,6 +793,9 @@ module fes_ctrl_tb;
                 bench_error($sformatf("no strobe rise in phase %0d", index));
         end
         if (forks == 0) bench_error("no strobe inside the window of an edge that begins normal mode");
+        if (rrl_rises == 0) bench_error("RRLEN never rose");
+        if (rrl_kept_low == 0) bench_error("no strobe kept RRLEN low after a reset");
+        if (rrl_short_runs == 0) bench_error("no sequence began two periods after RRLEN rose");
 
         $display("checks = %0d", checks);
         $display("pd_checks = %0d", pd_checks);
@@ -763,6 +803,9 @@ module fes_ctrl_tb;
         $display("window_started = %0d", window_started);
         $display("window_ignored = %0d", window_ignored);
         $display("sequences_completed = %0d", completed);
+        $display("rrlen_rises = %0d", rrl_rises);
+        $display("rrlen_kept_low = %0d", rrl_kept_low);
+        $display("rrlen_two_period_runs = %0d", rrl_short_runs);
         $display("bench_errors = %0d", bench_errors);
         $display("cycles = %0d", cycles);
         $display("sequences = %0d", sequences);
