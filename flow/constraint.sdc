@@ -36,7 +36,7 @@ set_max_delay $async_bound -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
 
 # ---- outputs ----
-# RST, SHRT, CHEN and BUSY are registered and must settle within
+# RST, SHRT, CHEN, BUSY and RRLEN are registered and must settle within
 # output_budget of the CLK edge at the kit buffers in front of the switches.
 set_output_delay [expr {$clk_period - $output_budget}] -max -clock clk [all_outputs]
 set_output_delay 0.0 -min -clock clk [all_outputs]

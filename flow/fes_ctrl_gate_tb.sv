@@ -9,21 +9,23 @@ module fes_ctrl_gate_tb;
     localparam real NEAR   = 1.0;       // ns from an edge at a PD release
     localparam int  CODES  = 8;
     localparam int  BOUND  = 14;        // CLK periods to NORMAL with PD low
-    localparam int  HOLD   = 4;
-    localparam int  NORMAL = 1;
-    localparam int  WAKE   = 0;
+    localparam int  HOLD      = 4;
+    localparam int  RRL_EDGES = 2;
+    localparam int  NORMAL    = 1;
+    localparam int  WAKE      = 0;
 
-    // rst, shrt, chen, busy
-    localparam logic [3:0] RESET_LEVELS  = 4'b1111;
-    localparam logic [3:0] NORMAL_LEVELS = 4'b0010;
-    localparam logic [3:0] SHORT_LEVELS  = 4'b0111;
-    localparam logic [3:0] STOP_LEVELS   = 4'b0101;
-    localparam logic [3:0] STEP_LEVELS   = 4'b0001;
+    // rst, shrt, chen, busy, rrlen
+    localparam logic [4:0] RESET_LEVELS  = 5'b11110;
+    localparam logic [4:0] NORMAL_LEVELS = 5'b00100;
+    localparam logic [4:0] RRL_LEVELS    = 5'b00101;
+    localparam logic [4:0] SHORT_LEVELS  = 5'b01110;
+    localparam logic [4:0] STOP_LEVELS   = 5'b01010;
+    localparam logic [4:0] STEP_LEVELS   = 5'b00010;
 
     logic clk = 1'b0;
     logic pd = 1'b1;
     logic tstb = 1'b0;
-    wire  rst, shrt, chen, busy;
+    wire  rst, shrt, chen, busy, rrlen;
 
     int failures = 0;
     int cases = 0;
@@ -31,7 +33,7 @@ module fes_ctrl_gate_tb;
 
     fes_ctrl dut (
         .clk(clk), .pd(pd), .tstb(tstb),
-        .rst(rst), .shrt(shrt), .chen(chen), .busy(busy)
+        .rst(rst), .shrt(shrt), .chen(chen), .busy(busy), .rrlen(rrlen)
     );
 
     `include "gate_flops.vh"
@@ -43,11 +45,20 @@ module fes_ctrl_gate_tb;
         if (failures <= 20) $display("FAIL at %t %s", $realtime, message);
     endtask
 
-    task automatic expect_levels(logic [3:0] wanted, string message);
-        if ({rst, shrt, chen, busy} !== wanted)
-            fail($sformatf("%s: rst shrt chen busy = %b%b%b%b, expected %b",
-                           message, rst, shrt, chen, busy, wanted));
+    function automatic logic [4:0] outputs();
+        return {rst, shrt, chen, busy, rrlen};
+    endfunction
+
+    task automatic expect_levels(logic [4:0] wanted, string message);
+        if (outputs() !== wanted)
+            fail($sformatf("%s: rst shrt chen busy rrlen = %b, expected %b", message, outputs(), wanted));
     endtask
+
+    // Levels on the given edge of normal mode, counted from 1 at the edge
+    // that ends a wake reset
+    function automatic logic [4:0] normal_levels(int edges);
+        return (edges > RRL_EDGES) ? RRL_LEVELS : NORMAL_LEVELS;
+    endfunction
 
     // Outputs are read a quarter period after each rising edge
     task automatic next_edge();
@@ -75,8 +86,8 @@ module fes_ctrl_gate_tb;
         tstb = 1'b0;
         #(PERIOD * 1.6);
         pd = 1'b0;
-        repeat (3) next_edge();
-        expect_levels(NORMAL_LEVELS, "normal mode after power-up");
+        repeat (5) next_edge();
+        expect_levels(RRL_LEVELS, "normal mode after power-up");
     endtask
 
     // ------------------------------------------------------------------
@@ -110,9 +121,9 @@ module fes_ctrl_gate_tb;
         next_edge();
         expect_levels(NORMAL_LEVELS, {name, ", second edge"});
         if (gate_state() !== NORMAL) fail({name, ": state after two edges is not NORMAL"});
-        repeat (3) begin
+        for (int edges = 2; edges <= 4; edges++) begin
             next_edge();
-            expect_levels(NORMAL_LEVELS, {name, ", normal mode"});
+            expect_levels(normal_levels(edges), $sformatf("%s, normal mode edge %0d", name, edges));
         end
     endtask
 
@@ -124,6 +135,7 @@ module fes_ctrl_gate_tb;
         logic [2:0] previous;
         int         reached;
         bit         wake_seen;
+        int         normal_edges;
 
         name = $sformatf("state %0d count %0d, PD low", code, count);
         load(code, count, name);
@@ -134,8 +146,9 @@ module fes_ctrl_gate_tb;
 
         for (int edges = 1; edges <= BOUND + 4 && reached == 0; edges++) begin
             next_edge();
-            if ((^{rst, shrt, chen, busy}) === 1'bx)
-                fail($sformatf("%s: rst shrt chen busy = %b%b%b%b", name, rst, shrt, chen, busy));
+            if ((^outputs()) === 1'bx)
+                fail($sformatf("%s: rst shrt chen busy rrlen = %b", name, outputs()));
+            if (gate_state() !== NORMAL && rrlen !== 1'b0) fail({name, ": RRLEN high outside NORMAL"});
             if (gate_state() === WAKE) begin
                 wake_seen = 1'b1;
                 expect_levels(RESET_LEVELS, {name, ", WAKE"});
@@ -147,7 +160,9 @@ module fes_ctrl_gate_tb;
                 end else if (previous !== WAKE || !wake_seen) begin
                     fail($sformatf("%s: reached NORMAL from state %0d, not WAKE", name, previous));
                 end
-                expect_levels(NORMAL_LEVELS, {name, ", NORMAL"});
+                if ({rst, shrt, chen, busy} !== NORMAL_LEVELS[4:1])
+                    fail($sformatf("%s, NORMAL: rst shrt chen busy rrlen = %b", name, outputs()));
+                if (code != NORMAL) expect_levels(NORMAL_LEVELS, {name, ", NORMAL"});
             end
             previous = gate_state();
         end
@@ -156,10 +171,14 @@ module fes_ctrl_gate_tb;
         else if (reached > BOUND) fail($sformatf("%s: NORMAL after %0d edges", name, reached));
         if (code != NORMAL && reached > longest) longest = reached;
 
+        // RRLEN high two edges after a wake reset, or within two of a
+        // load into NORMAL
+        normal_edges = (code == NORMAL) ? RRL_EDGES : 1;
         repeat (4) begin
             next_edge();
+            normal_edges = normal_edges + 1;
             if (gate_state() !== NORMAL) fail({name, ": left NORMAL with the strobe low"});
-            expect_levels(NORMAL_LEVELS, {name, ", held in NORMAL"});
+            expect_levels(normal_levels(normal_edges), {name, ", held in NORMAL"});
         end
     endtask
 
@@ -167,16 +186,17 @@ module fes_ctrl_gate_tb;
     // Test sequences from normal mode
     // ------------------------------------------------------------------
     // Levels after rising edge 'index' when the strobe rose a quarter
-    // period after edge 0. SHORT begins on the third edge.
-    function automatic logic [3:0] sequence_levels(int index);
+    // period after edge 0, with RRLEN already high. SHORT begins on the
+    // third edge and normal mode on the seventeenth.
+    function automatic logic [4:0] sequence_levels(int index);
         int step;
         step = index - 3;
-        if (step < 0)               return NORMAL_LEVELS;
-        else if (step < HOLD)       return SHORT_LEVELS;
-        else if (step < 2 * HOLD)   return STOP_LEVELS;
-        else if (step < 3 * HOLD)   return STEP_LEVELS;
+        if (step < 0)                 return RRL_LEVELS;
+        else if (step < HOLD)         return SHORT_LEVELS;
+        else if (step < 2 * HOLD)     return STOP_LEVELS;
+        else if (step < 3 * HOLD)     return STEP_LEVELS;
         else if (step < 3 * HOLD + 2) return RESET_LEVELS;
-        else                        return NORMAL_LEVELS;
+        else                          return normal_levels(step - 3 * HOLD - 1);
     endfunction
 
     // One sequence, with a second strobe high from edge 'rise' to edge
@@ -206,9 +226,9 @@ module fes_ctrl_gate_tb;
         pd = 1'b0;
         next_edge();
         expect_levels(RESET_LEVELS, "strobe high at release, first edge");
-        repeat (8) begin
+        for (int edges = 1; edges <= 8; edges++) begin
             next_edge();
-            expect_levels(NORMAL_LEVELS, "strobe high at release");
+            expect_levels(normal_levels(edges), "strobe high at release");
         end
         tstb = 1'b0;
         repeat (3) next_edge();
@@ -225,14 +245,14 @@ module fes_ctrl_gate_tb;
         next_edge();
         expect_levels(RESET_LEVELS, "strobe in the wake reset, first edge");
         tstb = 1'b1;
-        repeat (4) begin
+        for (int edges = 1; edges <= 4; edges++) begin
             next_edge();
-            expect_levels(NORMAL_LEVELS, "strobe in the wake reset");
+            expect_levels(normal_levels(edges), "strobe in the wake reset");
         end
         tstb = 1'b0;
         repeat (3) begin
             next_edge();
-            expect_levels(NORMAL_LEVELS, "strobe in the wake reset, low again");
+            expect_levels(RRL_LEVELS, "strobe in the wake reset, low again");
         end
         sequence_case("sequence after a strobe in the reset", 0, 0);
     endtask

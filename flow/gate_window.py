@@ -13,7 +13,7 @@ from flow_figures import FlowError, instances, read  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CELL_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-PORTS = ["clk", "pd", "tstb", "rst", "shrt", "chen", "busy"]
+PORTS = ["clk", "pd", "tstb", "rst", "shrt", "chen", "busy", "rrlen"]
 USAGE = "usage: gate_window.py NETLIST FOLDER"
 
 
@@ -76,7 +76,7 @@ def feschop_copy(text):
         if words[:2] in ([".model", "fes_ctrl_in"], [".model", "fes_ctrl_cosim"], [".model", "fes_ctrl_out"]):
             continue
         if words[:1] == ["xrstbuf"]:
-            lines.append("xctrl CLK PD TSTB rstd shrtd chend busyd VDD VSS fes_ctrl_gates")
+            lines.append("xctrl CLK PD TSTB rstd shrtd chend busyd rrlend VDD VSS fes_ctrl_gates")
         lines.append(line)
     if not any(line.startswith("xctrl ") for line in lines):
         raise FlowError("feschop.spice has no output buffer to place the sequencer before")
