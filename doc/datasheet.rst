@@ -201,17 +201,22 @@ ss_hot (52.8 mV), a pairing of two different draws, would still leave
 
 A rising edge of TSTB in normal mode starts one test sequence. BUSY rises
 on the CLK edge that starts SHORT, two to three CLK periods after the
-strobe rises, and every state lasts four CLK periods, as the table below
-shows.
+strobe rises. SHORT, STOP and STEP last N_T = 4 CLK periods each, and the
+sequence closes with the two-period wake reset, as the table below shows.
+RRLEN, the sequencer's enable of the ripple-reduction loop's integrator,
+falls on the edge that starts SHORT and rises two periods after the
+closing reset ends.
 
-=====  ============================  ====================  ==============  ===========================
-State  CLK periods after BUSY rises  CHin                  CHfb and CHmid  Read
-=====  ============================  ====================  ==============  ===========================
-SHORT  0 to 4                        AP and AN on INN      chop
-STOP   4 to 8                        AP and AN on INN      held in P1      in the period from 7 to 8
-STEP   8 to 12                       AP on INP, AN on INN  held in P1      in the period from 11 to 12
-reset  12 to 14                      AP and AN on INN      RS on
-=====  ============================  ====================  ==============  ===========================
+======  ============================  ====================  ==============  =====  ===========================
+State   CLK periods after BUSY rises  CHin                  CHfb and CHmid  RRLEN  Read
+======  ============================  ====================  ==============  =====  ===========================
+SHORT   0 to 4                        AP and AN on INN      chop            low
+STOP    4 to 8                        AP and AN on INN      held in P1      low    in the period from 7 to 8
+STEP    8 to 12                       AP on INP, AN on INN  held in P1      low    in the period from 11 to 12
+reset   12 to 14                      AP and AN on INN      RS on           low
+normal  14 to 16                      chop                  chop            low
+normal  from 16                       chop                  chop            high
+======  ============================  ====================  ==============  =====  ===========================
 
 The test gain is the STEP reading less the STOP reading, over the tester's
 2.5 mV step. CHin moves AP from INN to INP through the switch that carries
@@ -219,15 +224,23 @@ it in normal operation, so the charge Cin times the step reaches the
 feedback capacitor with the same network as the signal. Through ATEST
 (TSEL high) the tester reads OUTP alone, which moves by half of the
 differential step. With TSEL low, ATEST carries the bias test current
-I0/4 into the tester's 1 Mohm.
+I0/4 into the tester's 1 Mohm. The integrator is held from SHORT until
+RRLEN rises again, so the correction found in normal mode stays in place
+and the test step puts no charge on it.
 
 A strobe that is already high when normal mode begins, or that rises in
 the wake reset or in a sequence, starts nothing, and TSTB must fall and
 rise again in normal mode. A strobe that rises within the synchroniser's
 setup and hold times of the edge that begins normal mode may start a
-sequence or not. With PD low, every state, the unused state codes
-included, reaches normal mode through the wake reset within 14 CLK
-periods.
+sequence or not. A sequence that starts before RRLEN rises keeps it low,
+so RRLEN is never high for a single period.
+
+Only a power-up with PD high is guaranteed. Every flop of the sequencer,
+the synchroniser's included, can power up at any value, so with PD low
+from power-up it may run one test sequence with TSTB never high. It runs
+no more than one, and every power-up state other than normal mode, the
+unused state codes included, reaches normal mode through the wake reset
+within 16 CLK periods, or within 14 when no sequence runs.
 
 6. Duty-cycled operation and power
 ==================================

@@ -81,13 +81,40 @@ nodes have no DC restore, so a duty D leaves 1.1 Vos (2D - 1) of the OTA
 offset Vos at the input. At the 2.5 mV OTA offset limit, 0.4 % adds 22 uV
 to the 25 uV that the design leaves.
 
+The outputs of fes_ctrl stay inside the IP and drive the analog blocks as
+listed in the table below. Each is a register that PD sets or clears, so no
+decode glitch reaches a switch, and each passes a kit sg13g2_buf_2.
+
+| Signal | Drives                                                | High                                                                 |
+|--------|-------------------------------------------------------|----------------------------------------------------------------------|
+| RST    | RS in fes_inet                                        | while PD is high and in every wake reset                             |
+| SHRT   | the input short of CHin in fes_inet                   | while PD is high, in every wake reset, in SHORT and in STOP          |
+| CHEN   | fes_clkgen                                            | at all times except in STOP and STEP                                 |
+| BUSY   | the BUSY pin                                          | while PD is high, in every wake reset and in SHORT, STOP and STEP    |
+| RRLEN  | the integrator of the ripple-reduction loop, through the last port of fes_afe | in normal mode from two CLK periods after each wake reset ends |
+
+fes_afe takes RRLEN as its last port and holds no integrator yet.
+
 ## 3. Operation
 
-PD high holds the amplifier in power-down. After PD falls, the wake reset
-holds the inputs shorted and the summing nodes and Cfb on VCMI until the
-second rising CLK edge, which is 10 us to 20 us later. The amplifier then
-runs in normal mode, and the period-averaged output reaches 1 % of its
-final value within 50 us of the release.
+PD high holds the amplifier in power-down, with the integrator of the
+ripple-reduction loop reset. After PD falls, the wake reset holds the
+inputs shorted and the summing nodes and Cfb on VCMI until the second
+rising CLK edge, which is 10 us to 20 us later. The amplifier then runs in
+normal mode, and the period-averaged output reaches 1 % of its final value
+within 50 us of the release. RRLEN rises on the second CLK edge after the
+wake reset ends, and the integrator runs from then on. Until then its input
+is open and it holds its reset level, so the output step of the release
+puts no charge on it. The integrator follows the modes as listed below.
+
+| Mode                                                | BUSY | RRLEN | Integrator                          |
+|-----------------------------------------------------|------|-------|-------------------------------------|
+| Power-down (PD high)                                | high | low   | reset, CRP = CRN                    |
+| Wake reset                                          | high | low   | input open, held at its reset level |
+| Two CLK periods after the wake reset                | low  | low   | input open, held                    |
+| Normal mode from then on                            | low  | high  | input on CHr, integrates            |
+| Test sequence and its closing reset                 | high | low   | input open, CRP and CRN held        |
+| Two CLK periods after the closing reset             | low  | low   | input open, CRP and CRN held        |
 
 A rising edge of TSTB in normal mode starts one test sequence. TSTB passes
 a two-flop synchroniser that samples it on every rising CLK edge, so it
@@ -99,26 +126,44 @@ in a test sequence. A strobe that is already high at release, or that
 rises during the reset or a sequence, therefore starts nothing, and TSTB
 must fall and rise again in normal mode. A strobe that rises within the
 synchroniser's setup and hold times of the edge that begins normal mode
-may start a sequence or not. BUSY rises on the CLK edge
-that starts SHORT, two to three periods after the strobe rises. Each state
-lasts N_T = 4 CLK periods, and the states run as listed below.
+may start a sequence or not. BUSY rises on the CLK edge that starts SHORT,
+two to three periods after the strobe rises. SHORT, STOP and STEP last
+N_T = 4 CLK periods each, and the sequence closes with the two-period wake
+reset, as listed below.
 
-| State | CLK periods after BUSY rises | CHin               | CHfb and CHmid | Read                       |
-|-------|------------------------------|--------------------|----------------|----------------------------|
-| SHORT | 0 to 4                       | AP and AN on INN   | chop           |                            |
-| STOP  | 4 to 8                       | AP and AN on INN   | held in P1     | in the period from 7 to 8  |
-| STEP  | 8 to 12                      | AP on INP, AN on INN | held in P1   | in the period from 11 to 12 |
-| reset | 12 to 14                     | AP and AN on INN   | RS on          |                            |
+| State  | CLK periods after BUSY rises | CHin                 | CHfb and CHmid | RRLEN | Read                        |
+|--------|------------------------------|----------------------|----------------|-------|-----------------------------|
+| SHORT  | 0 to 4                       | AP and AN on INN     | chop           | low   |                             |
+| STOP   | 4 to 8                       | AP and AN on INN     | held in P1     | low   | in the period from 7 to 8   |
+| STEP   | 8 to 12                      | AP on INP, AN on INN | held in P1     | low   | in the period from 11 to 12 |
+| reset  | 12 to 14                     | AP and AN on INN     | RS on          | low   |                             |
+| normal | 14 to 16                     | chop                 | chop           | low   |                             |
+| normal | from 16                      | chop                 | chop           | high  |                             |
 
 BUSY falls when normal mode resumes. The test gain is the STEP reading less
 the STOP reading, over the tester's 2.5 mV step. Through ATEST (TSEL high)
 the tester reads OUTP alone, which moves by half of the differential step.
+RRLEN falls on the edge that starts SHORT, so the correction found in
+normal mode is held through the test step.
 
-PD must be high while VDD ramps up. Only PD resets fes_ctrl, and a
-sequencer that powers up in normal mode stays there without a wake reset
-until a strobe arrives. With PD low, every other state, the unused state
-codes included, reaches normal mode through the wake reset within 14 CLK
-periods.
+A sequence that starts before RRLEN rises keeps it low. When TSTB is
+sampled low on the edge that begins normal mode and high on the next,
+SHORT begins three edges after the one that begins normal mode, one edge
+after RRLEN would rise, and RRLEN does not rise. A strobe first sampled
+high two edges after the one that begins normal mode starts SHORT four
+edges after it, and RRLEN is high for the two periods between.
+
+PD must be high while VDD ramps up, and only that power-up is guaranteed.
+Only PD resets fes_ctrl, and every flop, the synchroniser's included, can
+power up at any value. With PD low from power-up the sequencer may
+therefore run one test sequence with TSTB never high, for example when it
+powers up in normal mode with a rising sample in its synchroniser. From
+every power-up state with PD low, the unused state codes included, it runs
+at most one test sequence. A sequencer that powers up in normal mode and
+runs no sequence stays there, and RRLEN is high within two CLK periods.
+Every other power-up state, and one in normal mode that runs the sequence,
+reaches normal mode through the wake reset within 16 CLK periods, or
+within 14 when no sequence runs.
 
 ## 4. Results
 
