@@ -7,6 +7,6 @@
 xbias  VDD VSS PD VBP VBN VCMI ITST                                fes_bias
 xclk   VDD VSS CLK CHEN PD P1 P1B P2 P2B                           fes_clkgen
 xinet  VDD VSS INP INN SP SN OUTP OUTN VCMI P1 P1B P2 P2B RST SHRT fes_inet
-xota   VDD VSS SP SN OUTP OUTN OUTP OUTN VBP VBN P1 P1B P2 P2B PD  fes_ota
+xota   VDD VSS SP SN OUTP OUTN OUTP OUTN VBP VBN P1 P1B P2 P2B PD VCMI VCMI fes_ota
 xtmux  VDD VSS OUTP ITST TSEL ATEST                                fes_tmux
 .ends fes_afe

@@ -2,7 +2,7 @@
 * fes_ota.spice   two-stage chopped Miller OTA with CMFB
 * ----------------------------------------------------------------
 
-.subckt fes_ota VDD VSS INP INN OUTP OUTN SENP SENN VBP VBN P1 P1B P2 P2B PD
+.subckt fes_ota VDD VSS INP INN OUTP OUTN SENP SENN VBP VBN P1 P1B P2 P2B PD CRP CRN
 
 * ----------------------------------------------------------------
 * First stage
@@ -51,6 +51,23 @@ XMLP  SLP LOADB VSS VSS sg13_lv_nmos w=9.6u l=4.8u ng=16
 XMCP  D1P LOADA SLP VSS sg13_lv_nmos w=32u l=2u ng=16
 XMLN  SLN LOADB VSS VSS sg13_lv_nmos w=9.6u l=4.8u ng=16
 XMCN  D1N LOADA SLN VSS sg13_lv_nmos w=32u l=2u ng=16
+
+* ----------------------------------------------------------------
+* Gm4, ripple-reduction input on the first-stage outputs
+* ----------------------------------------------------------------
+
+* tail, one I0, off with VBP in power-down
+XM4T  TAIL4 VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+
+* The degeneration sets gm4 to 1/70 of gm1 at tt. gm1 is a size ratio
+* over the reference's rppd and 1/gm4 is mostly this rppd, so the ratio
+* holds over corners. The pair takes the input pair's 10 um finger with
+* its bulk on VDD, which gives the lowest slope factor and so the widest
+* linear range for one I0.
+XR4P  TAIL4 S4P VSS rppd w=0.5u l=364u
+XR4N  TAIL4 S4N VSS rppd w=0.5u l=364u
+XM4P  D1P CRP S4P VDD sg13_lv_pmos w=20u l=1u ng=2
+XM4N  D1N CRN S4N VDD sg13_lv_pmos w=20u l=1u ng=2
 
 * ----------------------------------------------------------------
 * CHmid, straight in P1 and crossed in P2

@@ -28,9 +28,11 @@ vp1   p1  0 {{vdd}}
 vp1b  p1b 0 0
 vp2   p2  0 0
 vp2b  p2b 0 {{vdd}}
+vcrp  crp 0 0.30
+vcrn  crn 0 0.30
 xbias vdd 0 pd vbp vbn vcmi itst fes_bias
 rtst  itst 0 1meg
-xota  vdd 0 inp inn outp outn outp outn vbp vbn p1 p1b p2 p2b pd fes_ota
+xota  vdd 0 inp inn outp outn outp outn vbp vbn p1 p1b p2 p2b pd crp crn fes_ota
 rinp  vcmi inp 1meg
 rinn  vcmi inn 1meg
 rfbp  outn inp 100meg

@@ -150,6 +150,8 @@ vp2b   p2b  0 {{ph*vdd}}
 vrst   rst  0 0
 vshrt  shrt 0 0
 vtsel  tsel 0 0
+vcrp   crp  0 0.30
+vcrn   crn  0 0.30
 
 * balanced bridge on its own excitation
 vbtop  btop 0 {{vdd}}
@@ -164,7 +166,7 @@ xbias  vdd 0 pd vbp vbn vcmi itst fes_bias
 xinet  vdd 0 inp_ip inn_ip sp sn outp_fb outn_fb vcmi p1 p1b p2 p2b rst shrt fes_inet
 vprp   outp_fb outp dc 0 ac 0
 vprn   outn_fb outn dc 0 ac 0 180
-xota   vdd 0 sp sn outp outn outp outn vbp vbn p1 p1b p2 p2b pd fes_ota
+xota   vdd 0 sp sn outp outn outp outn vbp vbn p1 p1b p2 p2b pd crp crn fes_ota
 xtmux  vdd 0 outp itst tsel atest fes_tmux
 cloadp outp  0 2p
 cloadn outn  0 2p
@@ -302,9 +304,11 @@ vp1    p1   0 {{vdd}}
 vp1b   p1b  0 0
 vp2    p2   0 0
 vp2b   p2b  0 {{vdd}}
+vcrp   crp  0 0.30
+vcrn   crn  0 0.30
 xbias  vdd 0 pd vbp vbn vcmi itst fes_bias
 ritst  itst 0 1meg
-xota   vdd 0 inp inn outp outn outp outn vbp vbn p1 p1b p2 p2b pd fes_ota
+xota   vdd 0 inp inn outp outn outp outn vbp vbn p1 p1b p2 p2b pd crp crn fes_ota
 cloadp outp 0 2p
 cloadn outn 0 2p
 

@@ -29,12 +29,16 @@ vp1b   p1b 0 0
 vp2    p2  0 0
 vp2b   p2b 0 {vdd}
 
+* ripple-reduction integrator at its reset level
+vcrp   crp 0 0.30
+vcrn   crn 0 0.30
+
 * ----------------------------------------------------------------
 * Amplifier and feedback network
 * ----------------------------------------------------------------
 
 * vtest is the noise input, in series with the INP gate
-xota   vdd 0 inpg inn outp outn senp senn vbp vbn p1 p1b p2 p2b pd fes_ota
+xota   vdd 0 inpg inn outp outn senp senn vbp vbn p1 p1b p2 p2b pd crp crn fes_ota
 vtest  inpg inp dc 0 ac 0
 
 * Cin, one 10 pF cap_cmim a side, bottom plate on the bridge side
