@@ -22,6 +22,8 @@ SOURCE_UNITS  = 4      # 2u/2u PMOS on each output
 M3_PIECES     = 2      # single-finger pieces of XM3P, and of XM3N
 M3_W          = 6.0
 M3_L          = 8.0
+GM4_FINGERS   = 2      # 10 um fingers of XM4P, and of XM4N
+GM4_R_PIECE   = 182.0  # half of XR4P, and of XR4N
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/fes_ota.gds"
 
@@ -85,13 +87,15 @@ def place(name, x, y, **params):
 # column joins the straps of its net in every row, and the ties and MIM
 # plates hooked to it. Columns of the P side sit at negative x.
 STRAP_PITCH = 0.8
-straps = []     # [net, y, xmin, xmax]
+straps = []     # [net, y, xmin, xmax, band]
+drops = {}      # (band, net) -> Metal1 length
 hooks = {}      # net -> [(y, metal)]
 COLUMNS = {"CMS": [0], "INP": [-1], "INN": [1], "D1P": [-2], "D1N": [2], "G2P": [-3], "G2N": [3],
            "SLP": [-4], "SLN": [4], "EDUM": [-5], "EMIR": [5], "ESS": [-6], "ESR": [6],
            "TAIL": [-7], "ETAIL": [7], "LOADA": [-8], "LOADB": [8], "VCMO": [-9], "VTOP": [9],
            "PD": [-10], "VDD": [-11, 11], "VSS": [-12, 12], "SENP": [-14], "SENN": [14],
-           "ZP": [-16], "ZN": [16], "OUTP": [-20], "OUTN": [20]}
+           "ZP": [-16], "ZN": [16], "OUTP": [-20], "OUTN": [20],
+           "CRP": [-13], "CRN": [13], "S4P": [-15], "S4N": [15], "TAIL4": [-17, 17], "VBP": [-18, 18]}
 
 
 def extend(strap, x):
@@ -100,12 +104,13 @@ def extend(strap, x):
 
 
 class Band:
-    def __init__(self, nets, y_first, step):
+    def __init__(self, name, nets, y_first, step):
+        self.name = name
         self.y = {net: y_first + step * k for k, net in enumerate(nets)}
         self.index = {}
         for net, y in self.y.items():
             self.index[net] = len(straps)
-            straps.append([net, y, None, None])
+            straps.append([net, y, None, None, name])
 
     def reach(self, net, x):
         extend(straps[self.index[net]], x)
@@ -116,6 +121,10 @@ class Band:
         rect("Metal1", x - width / 2, y_from, x + width / 2, y)
         stack(x, y, "Metal1", "Metal2")
         self.reach(net, x)
+        self.count(net, abs(y - y_from))
+
+    def count(self, net, length):
+        drops[self.name, net] = drops.get((self.name, net), 0.0) + length
 
 
 def spread(width, gap, units):
@@ -136,18 +145,29 @@ def unit_width(u):
 
 
 PAIRS = {"D1P": "D1N", "G2P": "G2N", "OUTP": "OUTN", "SLP": "SLN", "INP": "INN",
-         "ESS": "ESR", "EDUM": "EMIR"}
+         "ESS": "ESR", "EDUM": "EMIR", "ZP": "ZN", "SENP": "SENN", "S4P": "S4N", "CRP": "CRN"}
+shields = []    # (band, net, nets it runs beside)
 
 
-def symmetric(nets):
-    """Band order with each pair's straps at equal distances from the middle."""
-    first = [net for net in nets if PAIRS.get(net) in nets]
-    second = [PAIRS[net] for net in reversed(first)]
+def symmetric(nets, flip=False):
+    """Band order with each pair's straps at equal distances from the middle.
+
+    The side listed first lies nearest the devices, so its drops are the
+    shorter. Rows alternate flip to share that out between the sides.
+    """
+    partner = {n: p for p, n in PAIRS.items()} if flip else PAIRS
+    first = [net for net in nets if partner.get(net) in nets]
+    second = [partner[net] for net in reversed(first)]
     return first + [net for net in nets if net not in first + second] + second
 
 
-def mos_row(y_base, units, gap=0.6, order=symmetric):
-    """A row of MOS PCells over its source/drain band, under its gate band."""
+def mos_row(name, y_base, units, gap=0.6, flip=False, drawn=False, quiet=None, outer=(), shield=None):
+    """A row of MOS PCells over its source/drain band, under its gate band.
+
+    drawn keeps the bands in the order the units bring their nets. quiet
+    is the source/drain strap nearest the row below. The outer gate nets
+    go to the far edge of the gate band behind a shield strap.
+    """
     sd_nets, gate_nets = [], []
     for u in units:
         for net in (u["s"], u["d"]):
@@ -155,11 +175,18 @@ def mos_row(y_base, units, gap=0.6, order=symmetric):
                 sd_nets.append(net)
         if u["g"] not in gate_nets:
             gate_nets.append(u["g"])
-    sd_nets, gate_nets = order(sd_nets), order(gate_nets)
+    gate_nets = [net for net in gate_nets if net not in outer]
+    if not drawn:
+        sd_nets, gate_nets = symmetric(sd_nets, flip), symmetric(gate_nets, flip)
+    if quiet:
+        sd_nets = [net for net in sd_nets if net != quiet] + [quiet]
+    if outer:
+        gate_nets = [net for net in gate_nets if net != shield] + [shield] + list(outer)
+        shields.append((name + " gate", shield, list(outer)))
     y = y_base + 1.0 + len(sd_nets) * STRAP_PITCH
-    below = Band(sd_nets, y - 0.8, -STRAP_PITCH)
+    below = Band(name + " sd", sd_nets, y - 0.8, -STRAP_PITCH)
     height = max(u["w"] / u["ng"] for u in units)
-    above = Band(gate_nets, y + height + 1.1, STRAP_PITCH)
+    above = Band(name + " gate", gate_nets, y + height + 1.1, STRAP_PITCH)
     edges, total = spread(unit_width, gap, units)
     if units[0]["kind"] == "pmos":
         rect("pSD", -total / 2 - 0.18, y - 0.3, total / 2 + 0.18, y + height + 0.3)
@@ -184,6 +211,7 @@ def mos_row(y_base, units, gap=0.6, order=symmetric):
         rect("Metal1", xs - 0.13, y + finger + 0.21, xs + 0.13, stub)
         stack(xs, stub, "Metal1", "Metal2")
         above.reach(u["g"], xs)
+        above.count(u["g"], stub - (y + finger + 0.21))
     return y + height + 1.1 + len(gate_nets) * STRAP_PITCH, total
 
 
@@ -238,16 +266,27 @@ pair_units = {
 pair_first = ["X"] + interleave(pair_counts) + ["X"]
 pair_second = list(reversed(pair_first))
 
+# Gm4 in common centroid on the axis, with the pair's finger and dummies;
+# its tail unit at one end and a dummy tail at the other
+gm4_units = {
+    "E": pmos(PAIR_FINGER_W, PAIR_L, 1, "CRP", "S4P", "D1P"),
+    "F": pmos(PAIR_FINGER_W, PAIR_L, 1, "CRN", "S4N", "D1N"),
+    "X": pair_units["X"],
+    "T": pmos(2.0, 2.0, 1, "VBP", "VDD", "TAIL4"),
+    "Y": pmos(2.0, 2.0, 1, "VDD", "VDD", "VDD"),
+}
+gm4_row = ["T", "X"] + mirrored(["E", "F"] * (GM4_FINGERS // 2)) + ["X", "Y"]
+
 load_p = nmos(2.4, 4.8, 4, "LOADB", "VSS", "SLP")
 load_n = nmos(2.4, 4.8, 4, "LOADB", "VSS", "SLN")
 loads = mirrored([load_p, load_n, load_n, load_p])
 
-m3_half = [nmos(M3_W / M3_PIECES, M3_L, 1, "G2P", "VSS", "OUTP") for _ in range(M3_PIECES // 2)]
+# XM3P and XM3N share the middle, so their straps span the same pieces
+m3_p = [nmos(M3_W / M3_PIECES, M3_L, 1, "G2P", "VSS", "OUTP") for _ in range(M3_PIECES // 2)]
+m3_n = [nmos(M3_W / M3_PIECES, M3_L, 1, "G2N", "VSS", "OUTN") for _ in range(M3_PIECES // 2)]
 cascode_p = nmos(8.0, 2.0, 4, "LOADA", "SLP", "D1P")
 cascode_n = nmos(8.0, 2.0, 4, "LOADA", "SLN", "D1N")
-second = mirrored(m3_half + [cascode_p, cascode_n, cascode_n, cascode_p]
-                  + [nmos(M3_W / M3_PIECES, M3_L, 1, "G2N", "VSS", "OUTN")
-                     for _ in range(M3_PIECES // 2)])
+second = mirrored([cascode_p, cascode_n, cascode_n, cascode_p] + m3_p + m3_n)
 
 error_cms = nmos(2.0, 1.0, 1, "CMS", "ESS", "EDUM")
 error_ref = nmos(2.0, 1.0, 1, "VCMO", "ESR", "EMIR")
@@ -284,30 +323,41 @@ pmos_row = ([pmos(0.3, 0.13, 1, "P2B", "D1N", "G2P"), pmos(0.3, 0.13, 1, "P1B", 
 # ----------------------------------------------------------------------
 # NMOS rows, each over a substrate strip
 y, widths, ties = 0.0, [], []
-for units in (loads, second, cmfb):
+# Alternate rows put the other side's straps nearest the devices. The
+# chopper phases run at the outer edge of a gate band, behind a quiet
+# strap, so that no edge couples into a bias or the CM sense.
+for name, units, flip, extra in (("loads", loads, False, {}),
+                                 ("second", second, True, {}),
+                                 ("cmfb", cmfb, False, {"outer": ("P1", "P2"), "shield": "VSS"})):
     ties.append(y)
-    y, total = mos_row(y + 1.0, units)
+    y, total = mos_row(name, y + 1.0, units, flip=flip, **extra)
     widths.append(total)
 y_top_tie = y + 0.6
 tie_half = max(widths) / 2 + 2.0
 
-# pair, two rows in its own well and ring
+# pair, two rows in its own well and ring, and Gm4 above them
+# VDD is the strap of row 2 nearest row 1, so that no drain strap runs
+# beside the gate strap at the top of row 1.
 y_ring = y_top_tie + 1.0 + 2.0
 y = y_ring + 2.0
-for order in (pair_first, pair_second):
-    y, total = mos_row(y, [pair_units[k] for k in order], gap=0.5, order=list)
+y, total = mos_row("pair 1", y, [pair_units[k] for k in pair_first], gap=0.5, drawn=True)
 pair_half = total / 2 + 1.5
+y, total = mos_row("pair 2", y, [pair_units[k] for k in pair_second], gap=0.5, drawn=True, quiet="VDD")
+tap("ntap1", -pair_half + 0.5, y + 0.5, pair_half - 0.5, "VDD")
+y += 2.5
+y, total = mos_row("gm4", y, [gm4_units[k] for k in gm4_row], gap=0.5, flip=True, quiet="VDD",
+                   outer=("VBP",), shield="VDD")
 y_ring_top = y + 0.5
 rect("NWell", -pair_half - 1.3, y_ring - 0.3, pair_half + 1.3, y_ring_top + 1.3)
 tap("ntap1", -pair_half - 1.0, y_ring, pair_half + 1.0, "VDD")
 tap("ntap1", -pair_half - 1.0, y_ring_top, pair_half + 1.0, "VDD")
 for x in (-pair_half - 1.0, pair_half):
-    place("ntap1", x, y_ring + 1.0, w="1.00u", l=f"{y_ring_top - y_ring - 1.0:.2f}u")
+    place("ntap1", x, y_ring + 1.3, w="1.00u", l=f"{y_ring_top - y_ring - 1.6:.2f}u")
     rect("Metal1", x + 0.08, y_ring + 0.5, x + 0.92, y_ring_top + 0.5)
 
 # PMOS row in a well of its own
 y_pwell = y_ring_top + 1.0 + 2.0
-y_ntap, total = mos_row(y_pwell, pmos_row)
+y_ntap, total = mos_row("pmos", y_pwell, pmos_row, outer=("P1B", "P2B"), shield="VDD")
 pm_half = total / 2 + 1.0
 rect("NWell", -pm_half - 0.3, y_pwell, pm_half + 0.3, y_ntap + 1.3)
 tap("ntap1", -pm_half, y_ntap, pm_half, "VDD")
@@ -341,17 +391,19 @@ def string(first, last, count, piece):
 array = (string("VSS", "VSS", 1, 192.0)
          + string("ZP", "G2P", 1, 96.0) + string("ESS", "ETAIL", 1, 144.0)
          + string("SENP", "CMS", 10, 192.0) + string("VTOP", "VCMO", 5, 192.0)
-         + string("LOADA", "LOADB", 1, 28.75) + string("VCMO", "VSS", 5, 192.0)
+         + string("S4P", "TAIL4", 1, GM4_R_PIECE) + string("LOADA", "LOADB", 1, 28.75)
+         + string("TAIL4", "S4N", 1, GM4_R_PIECE) + string("VCMO", "VSS", 5, 192.0)
          + string("CMS", "SENN", 10, 192.0) + string("ETAIL", "ESR", 1, 144.0)
          + string("G2N", "ZN", 1, 96.0) + string("VSS", "VSS", 1, 192.0))
 array_nets = []
 for stripe in array:
     if stripe["bottom"] and stripe["bottom"] not in array_nets:
         array_nets.append(stripe["bottom"])
+array_nets = symmetric(array_nets)
 y_sub = y_ntap + 2.5
 y_array = y_sub + 1.0 + 1.4 + len(array_nets) * STRAP_PITCH + 1.0
-rband = Band(array_nets, y_array - 1.4, -STRAP_PITCH)
-x_array = -len(array) * R_PITCH / 2
+rband = Band("resistors", array_nets, y_array - 1.4, -STRAP_PITCH)
+x_array = -((len(array) - 1) * R_PITCH + 0.5) / 2
 for k, stripe in enumerate(array):
     x = x_array + k * R_PITCH
     place("rppd", x, y_array, w="0.50u", l=f"{stripe['l']:.2f}u", b=0)
@@ -412,16 +464,50 @@ for net, xs in COLUMNS.items():
                 stack(x, y_hook, "Metal3", metal)
         rect("Metal3", x - 0.15, min(ends) - 0.145, x + 0.15, max(ends) + 0.145)
 
-for net, y, x1, x2 in straps:
+# Each pair's straps in a band take the union of both extents, so their
+# lengths match whatever the devices' order, and a shield covers the
+# straps it runs beside.
+def band_strap(band, net):
+    return next(strap for strap in straps if strap[4] == band and strap[0] == net)
+
+
+for band in dict.fromkeys(strap[4] for strap in straps):
+    nets = {strap[0] for strap in straps if strap[4] == band}
+    groups = [[p_net, n_net] for p_net, n_net in PAIRS.items() if p_net in nets and n_net in nets]
+    groups += [[net] + covered for name, net, covered in shields if name == band]
+    for group in groups:
+        members = [band_strap(band, net) for net in group]
+        low = min(strap[2] for strap in members)
+        high = max(strap[3] for strap in members)
+        for strap in members:
+            strap[2], strap[3] = low, high
+
+for net, y, x1, x2, *_ in straps:
     rect("Metal2", x1 - 0.3, y - 0.2, x2 + 0.3, y + 0.2)
 
-for net in ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "SENP", "SENN", "PD"]:
+for net in ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "SENP", "SENN", "PD", "CRP", "CRN"]:
     x = COLUMNS[net][0]
     y = min(strap[1] for strap in straps if strap[0] == net)
     label(30, net, x, y)
 for net in ["VBP", "VBN", "P1", "P1B", "P2", "P2B"]:
     strap = next(s for s in straps if s[0] == net)
     label(10, net, strap[2], strap[1])
+
+# ----------------------------------------------------------------------
+# Strap and drop lengths of each pair
+# ----------------------------------------------------------------------
+strap_length = {(band, net): x2 - x1 for net, _, x1, x2, band in straps}
+bands = list(dict.fromkeys(band for *_, band in straps))
+print(f"{'band':<16}{'pair':<12}{'strap P':>9}{'strap N':>9}{'drop P':>9}{'drop N':>9}  um")
+for band in bands:
+    for p_net, n_net in PAIRS.items():
+        if (band, p_net) in strap_length and (band, n_net) in strap_length:
+            print(f"{band:<16}{p_net + '/' + n_net:<12}"
+                  f"{strap_length[band, p_net]:9.1f}{strap_length[band, n_net]:9.1f}"
+                  f"{drops.get((band, p_net), 0.0):9.1f}{drops.get((band, n_net), 0.0):9.1f}")
+for p_net, n_net in PAIRS.items():
+    total = [sum(length for (_, net), length in drops.items() if net == side) for side in (p_net, n_net)]
+    print(f"{'all bands':<16}{p_net + '/' + n_net:<12}{'':18}{total[0]:9.1f}{total[1]:9.1f}")
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 ly.write(OUT)
