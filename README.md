@@ -30,24 +30,34 @@ The signal path and the blocks that drive it are shown below.
                                          │      SENP, SENN ◄── OUTP, OUTN
       SP, SN, FP, FN ─[RS]─ VCMI         └──||── FP ─[CHfb chopper]─────┘
                                          Cfb = Cu
+                                                Gm4 on D1P, D1N ◄── CRP, CRN ◄──┐
+  fes_rrl     OUTP, OUTN ──||── Cs ──[CHr]── Gm3 with Cint and CMFB ──► CRP, CRN ┘
 
   fes_bias    reference, start-up, power-down ──► VBP, VBN, VCMI, ITST
-  fes_clkgen  CLK, CHEN, PD ──► P1 P1B P2 P2B (non-overlapping) ──► CHin, CHmid, CHfb
-  fes_ctrl    CLK, PD, TSTB ──► RST, SHRT, CHEN, BUSY
+  fes_clkgen  CLK, CHEN, PD ──► P1 P1B P2 P2B (non-overlapping) ──► CHin, CHmid, CHfb, CHr
+  fes_ctrl    CLK, PD, TSTB ──► RST, SHRT, CHEN, BUSY, RRLEN
   fes_tmux    ATEST ◄── OUTP (TSEL high) or ITST (TSEL low)
 ```
+
+The ripple-reduction loop senses the chopper ripple through Cs,
+demodulates it with CHr on the chopper phases, integrates it in Gm3 and
+Cint, and feeds a correcting current through Gm4 into the first-stage
+outputs of fes_ota ahead of CHmid, where the input pair's offset current
+is DC. The loop has no pin. RRLEN from fes_ctrl releases it two CLK
+periods after each wake reset.
 
 The blocks and their files are listed in the table below.
 
 | Cell       | File                    | Contents                                                          |
 |------------|-------------------------|-------------------------------------------------------------------|
 | fes_bias   | analog/fes_bias.spice   | constant-gm reference, start-up leg, power-down clamps, VCMI follower, test copy I0/4 |
-| fes_ota    | analog/fes_ota.spice    | PMOS input pair, CHmid, Miller stage, CMFB with VCMO, Cgd neutralisation |
+| fes_ota    | analog/fes_ota.spice    | PMOS input pair, CHmid, Miller stage, CMFB with VCMO, Cgd neutralisation, Gm4 |
+| fes_rrl    | analog/fes_rrl.spice    | Cs, CHr, integrator Gm3 with Cint and its CMFB, reset and hold switches |
 | fes_inet   | analog/fes_inet.spice   | CHin, Cin, Cfb, CHfb, RS and the switch gating                    |
 | fes_clkgen | analog/fes_clkgen.spice | non-overlapping phases, held in P1 when CHEN is low or PD is high |
 | fes_tmux   | analog/fes_tmux.spice   | transmission-gate mux to ATEST                                    |
 | fes_afe    | analog/fes_afe.spice    | analog top, instances only                                        |
-| fes_ctrl   | rtl/fes_ctrl.sv         | wake reset, strobe synchroniser and test sequencer                |
+| fes_ctrl   | rtl/fes_ctrl.sv         | wake reset, strobe synchroniser, test sequencer and RRLEN         |
 | feschop    | analog/feschop.spice    | fes_afe with fes_ctrl through d_cosim and the kit's buffers       |
 
 The capacitor units of fes_inet are written by analog/gen_inet_caps.py
@@ -92,8 +102,6 @@ decode glitch reaches a switch, and each passes a kit sg13g2_buf_2.
 | CHEN   | fes_clkgen                                            | at all times except in STOP and STEP                                 |
 | BUSY   | the BUSY pin                                          | while PD is high, in every wake reset and in SHORT, STOP and STEP    |
 | RRLEN  | the integrator of the ripple-reduction loop, through the last port of fes_afe | in normal mode from two CLK periods after each wake reset ends |
-
-fes_afe takes RRLEN as its last port and holds no integrator yet.
 
 ## 3. Operation
 
