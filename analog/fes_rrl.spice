@@ -59,8 +59,8 @@ XCSN4  XN OUTN cap_cmim w=5.5u l=5.5u
 * ----------------------------------------------------------------
 * Every switch is a transmission gate of the same minimum size, so the
 * charge each edge injects is alike on both sides and cancels in the
-* difference. At 0.3 V the NMOS half carries it alone at ss_cold and
-* 1.08 V, with about 20 kohm against the 0.2 ps of Cs.
+* difference. At ss_cold and 1.08 V the NMOS half carries the current
+* alone, 13 kohm at 0.3 V and 38 kohm at 0.4 V, against 0.2 pF of Cs.
 
 * inner plates on REF while not integrating
 XMN_HP  XP  enb  REF VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -84,43 +84,61 @@ XMP_EP  YP  enb  SUMP VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMN_EN  YN  en   SUMN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMP_EN  YN  enb  SUMN VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
-* Reset, each Cint shorted and CRP shorted to CRN. The CMFB then sets
-* inputs and outputs alike to REF. Tying the inputs to REF instead
-* coupled the output CM back into REF through Cint, and the CM loop
-* rang for tens of us after the bias start.
-XMN_RP  SUMP rst  CRP  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMP_RP  SUMP rstb CRP  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMN_RN  SUMN rst  CRN  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMP_RN  SUMN rstb CRN  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+* Reset, Gm3 inputs on VBN and CRP shorted to CRN. VBN sits within the
+* pair's input range at every corner and lies outside the CM loop.
+* Inputs tied to REF coupled the output CM back into the CMFB reference
+* through Cint, and the CM loop rang for tens of us after the bias
+* start. Inputs shorted to the outputs allowed a second operating point
+* at ss_cold with the outputs high and the pair's tail starved.
+XMN_RP  SUMP rst  VBN  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMP_RP  SUMP rstb VBN  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMN_RN  SUMN rst  VBN  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMP_RN  SUMN rstb VBN  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMN_RO  CRP  rst  CRN  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMP_RO  CRP  rstb CRN  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * ----------------------------------------------------------------
 * Gm3 and Cint
 * ----------------------------------------------------------------
-* Two stages. Each chopper edge moves Cs between SUMP and SUMN, so the
-* integrator leaks by 2 Cs/Cint of their difference an edge, and the
-* ripple settles where it equals CRP-CRN over Gm3's gain. One stage
-* with the resistive CM sense gave a gain of 17 and 12 mV of ripple
-* left at full correction. Two stages give several thousand.
+* Two stages, because each chopper edge moves Cs between SUMP and SUMN
+* and so leaks 2 Cs/Cint of their difference. The ripple settles where
+* it equals CRP-CRN over Gm3's gain, which must stay in the thousands.
+* A single stage loaded by the CM sense had a gain of 17.
 
-* first-stage tail, I0/2
-XMT3A TAIL3X VBP VDD    VDD sg13_lv_pmos w=2u l=2u ng=1
-XMT3B TAIL3  VBP TAIL3X VDD sg13_lv_pmos w=2u l=2u ng=1
+* first-stage tail, I0/4 fixed and a CMFB trim of about I0/4
+* The CMFB acts on the tail, where the mismatch of its devices is
+* common mode and adds nothing to Vos3.
+XMT3A TAIL3A VBP VDD    VDD sg13_lv_pmos w=2u l=2u ng=1
+XMT3B TAIL3B VBP TAIL3A VDD sg13_lv_pmos w=2u l=2u ng=1
+XMT3C TAIL3C VBP TAIL3B VDD sg13_lv_pmos w=2u l=2u ng=1
+XMT3D TAIL3  VBP TAIL3C VDD sg13_lv_pmos w=2u l=2u ng=1
+XMT3E TAIL3  CTP VDD    VDD sg13_lv_pmos w=2u l=2u ng=1
+XMT3F TAIL3  CTP VDD    VDD sg13_lv_pmos w=2u l=2u ng=1
 
-* input pair, 100 um2 each for a Vos3 sigma near 0.2 mV
-XM3P  D3P SUMP TAIL3 VDD sg13_lv_pmos w=20u l=5u ng=2
-XM3N  D3N SUMN TAIL3 VDD sg13_lv_pmos w=20u l=5u ng=2
+* input pair, 300 um2 each for 0.18 mV of Vos3 sigma from the pair
+XM3P  D3P SUMP TAIL3 VDD sg13_lv_pmos w=60u l=5u ng=6
+XM3N  D3N SUMN TAIL3 VDD sg13_lv_pmos w=60u l=5u ng=6
 
-* first-stage loads on the CMFB gate CMG
-* Long devices keep gm well under the pair's, so their mismatch adds
-* little to Vos3.
-XML3P D3P CMG VSS VSS sg13_lv_nmos w=1u l=10u ng=1
-XML3N D3N CMG VSS VSS sg13_lv_nmos w=1u l=10u ng=1
+* First-stage loads, fixed copies of LB. Long, wide and degenerated,
+* so their gm stays near a third of the pair's on 160 um2. Small loads
+* on the CMFB gate made Vos3 sigma 1 mV.
+XML3P D3P LB  SLP VSS sg13_lv_nmos w=4u l=40u ng=1
+XRL3P SLP VSS VSS rppd w=0.5u l=192u
+XML3N D3N LB  SLN VSS sg13_lv_nmos w=4u l=40u ng=1
+XRL3N SLN VSS VSS rppd w=0.5u l=192u
+
+* load bias, I0/4 into a replica load
+XMLB1 LBA VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XMLB2 LBB VBP LBA VDD sg13_lv_pmos w=2u l=2u ng=1
+XMLB3 LBC VBP LBB VDD sg13_lv_pmos w=2u l=2u ng=1
+XMLB4 LB  VBP LBC VDD sg13_lv_pmos w=2u l=2u ng=1
+XMLBD LB  LB  SLB VSS sg13_lv_nmos w=4u l=40u ng=1
+XRLB  SLB VSS VSS rppd w=0.5u l=192u
 
 * second stage, CRP driven from D3N so that charge into SUMP lowers CRP
-XM4P  CRP D3N VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XM4N  CRN D3P VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+* 1u/4u holds D3 near 0.27 V, the headroom that the loads need.
+XM4P  CRP D3N VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+XM4N  CRN D3P VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 
 * second-stage sources, I0/4 a side from four units in series
 XMS4P1 SP4A VBP VDD  VDD sg13_lv_pmos w=2u l=2u ng=1
@@ -132,11 +150,11 @@ XMS4N2 SN4B VBP SN4A VDD sg13_lv_pmos w=2u l=2u ng=1
 XMS4N3 SN4C VBP SN4B VDD sg13_lv_pmos w=2u l=2u ng=1
 XMS4N4 CRN  VBP SN4C VDD sg13_lv_pmos w=2u l=2u ng=1
 
-* Miller compensation with nulling resistor
+* Miller compensation, sized for the CM loop, which it also sets
 XRZP  D3N ZP  VSS rppd w=0.5u l=577u
 XRZN  D3P ZN  VSS rppd w=0.5u l=577u
-XCCP  ZP  CRP cap_cmim w=18u l=18u
-XCCN  ZN  CRN cap_cmim w=18u l=18u
+XCCP  ZP  CRP cap_cmim w=28.2u l=28.2u
+XCCN  ZN  CRN cap_cmim w=28.2u l=28.2u
 
 * Cint, 0.85 pF a side for Cs/Cint of 0.22, bottom plate on the output
 XCIP  SUMP CRP cap_cmim w=23.7u l=23.7u
@@ -172,17 +190,21 @@ XRSN10 SN9   CMS   VSS rppd w=0.5u l=384u
 XCFP  CMS CRP cap_cmim w=14u l=14u
 XCFN  CMS CRN cap_cmim w=14u l=14u
 
-* error amplifier, I0/2 from two units in series
-* A rise of CMS takes current from the CMG diode, the first-stage
-* loads sink less, D3P and D3N rise and the second stage pulls CRP and
-* CRN down.
-XMET1 ETX   VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
-XMET2 ETAIL VBP ETX VDD sg13_lv_pmos w=2u l=2u ng=1
-XMEA  CMG   CMS ETAIL VDD sg13_lv_pmos w=2u l=2u ng=1
-XMEB  EDUM  REF ETAIL VDD sg13_lv_pmos w=2u l=2u ng=1
-* diodes, one load unit each
-XMEG  CMG   CMG  VSS VSS sg13_lv_nmos w=1u l=10u ng=1
+* error amplifier, I0/4 from four units in series
+* A rise of CMS sends more current to EG, CTP falls and the tail trim
+* grows, D3P and D3N rise and the second stage pulls CRP and CRN down.
+XMET1 ETA   VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XMET2 ETB   VBP ETA VDD sg13_lv_pmos w=2u l=2u ng=1
+XMET3 ETC   VBP ETB VDD sg13_lv_pmos w=2u l=2u ng=1
+XMET4 ETAIL VBP ETC VDD sg13_lv_pmos w=2u l=2u ng=1
+XMEA  EDUM  CMS ETAIL VDD sg13_lv_pmos w=2u l=2u ng=1
+XMEB  EG    REF ETAIL VDD sg13_lv_pmos w=2u l=2u ng=1
 XMED  EDUM  EDUM VSS VSS sg13_lv_nmos w=1u l=10u ng=1
+XMEG  EG    EG   VSS VSS sg13_lv_nmos w=1u l=10u ng=1
+
+* trim gate, the EG current into a PMOS unit that the two trim units copy
+XMEM  CTP   EG   VSS VSS sg13_lv_nmos w=1u l=10u ng=1
+XMCT  CTP   CTP  VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 
 * ----------------------------------------------------------------
 * Reference REF
@@ -195,12 +217,12 @@ XMR1  RX1 VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 XMR2  RX2 VBP RX1 VDD sg13_lv_pmos w=2u l=2u ng=1
 XMR3  RX3 VBP RX2 VDD sg13_lv_pmos w=2u l=2u ng=1
 XMR4  REF VBP RX3 VDD sg13_lv_pmos w=2u l=2u ng=1
-XRR1  REF  RR1 VSS rppd w=0.5u l=403u
-XRR2  RR1  RR2 VSS rppd w=0.5u l=403u
-XRR3  RR2  RR3 VSS rppd w=0.5u l=403u
-XRR4  RR3  RR4 VSS rppd w=0.5u l=403u
-XRR5  RR4  RR5 VSS rppd w=0.5u l=403u
-XRR6  RR5  VSS VSS rppd w=0.5u l=403u
+XRR1  REF  RR1 VSS rppd w=0.5u l=415u
+XRR2  RR1  RR2 VSS rppd w=0.5u l=415u
+XRR3  RR2  RR3 VSS rppd w=0.5u l=415u
+XRR4  RR3  RR4 VSS rppd w=0.5u l=415u
+XRR5  RR4  RR5 VSS rppd w=0.5u l=415u
+XRR6  RR5  VSS VSS rppd w=0.5u l=415u
 XCREF REF  VSS cap_cmim w=18u l=18u
 
 * ----------------------------------------------------------------
@@ -217,7 +239,9 @@ CWSN  SUMN  VSS 5f
 CWCP  CRP   VSS 60f
 CWCN  CRN   VSS 60f
 CWCM  CMS   VSS 5f
-CWCG  CMG   VSS 3f
+CWEG  EG    VSS 3f
+CWCT  CTP   VSS 3f
+CWLB  LB    VSS 3f
 CWDP  D3P   VSS 3f
 CWDN  D3N   VSS 3f
 CWRF  REF   VSS 5f

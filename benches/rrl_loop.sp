@@ -75,7 +75,6 @@ meas tran vd_a       find vd            at=30.4u
 meas tran vd_b       find vd            at=60.4u
 meas tran cm_run     find vc            at=60.4u
 meas tran sum_run    find vsum          at=60.4u
-meas tran ref_run    find v(xrrl.ref)   at=60.4u
 
 * ---- supply current over one period ----
 meas tran idd_avg    avg i(vddr)        from=50.5u to=60.5u
@@ -97,11 +96,11 @@ let release_step_mv = (vd_release - vd_reset)*1e3
 let stop_step_mv = (vd_hold - vd_last)*1e3
 let hold_edge_mv = (vd_edge - vd_hold)*1e3
 let run_cm_v = cm_run
-let sum_cm_offset_mv = (sum_run - ref_run)*1e3
+let sum_cm_v = sum_run
 let idd_ua = idd_avg*1e6
 
 print cs_ff cint_ff design_mv rate_mv rate_ratio
 print reset_diff_mv reset_cm_v ref_v release_step_mv stop_step_mv hold_edge_mv
-print run_cm_v sum_cm_offset_mv idd_ua
+print run_cm_v sum_cm_v idd_ua
 .endc
 .end

@@ -4,7 +4,8 @@ rrl_offset: fes_rrl Gm3 input offset
 * ----------------------------------------------------------------
 
 * 10 Mohm across each Cint closes Gm3 in unity gain at DC, so CRP-CRN
-* is its input offset. RRLEN is high because with PD and RRLEN both low
+* is its input offset, read 1 % high because 1 Gohm from each input to
+* REF holds the input CM off the outputs. RRLEN is high because with PD and RRLEN both low
 * the reset latch has two operating points. The inputs' leakage of about 15 pA drops 0.15 mV
 * on them, alike on both sides.
 
@@ -25,8 +26,10 @@ VON    outn 0 {vdd/2}
 XCGP   crp 0 cap_cmim w=4u l=4u
 XCGN   crn 0 cap_cmim w=4u l=4u
 
-RDCP   xrrl.sump crp 10meg
-RDCN   xrrl.sumn crn 10meg
+RDCP   xrrl.sump crp       10meg
+RDCN   xrrl.sumn crn       10meg
+RCMP   xrrl.sump xrrl.ref  1g
+RCMN   xrrl.sumn xrrl.ref  1g
 
 .control
 set num_threads=1

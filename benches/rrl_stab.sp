@@ -5,17 +5,21 @@ rrl_stab: fes_rrl integrator common-mode loop stability
 
 * The CM loop closes inside the block, so it is read by Blackman's
 * impedance formula at the sense node CMS. A test current into CMS
-* gives the closed-loop impedance. A second run puts 1 F from the CMFB
-* gate CMG to ground, which leaves the operating point alone and kills
+* gives the closed-loop impedance. A second run puts 1 F from the tail
+* trim gate CTP to VDD, which leaves the operating point alone and kills
 * the loop for AC, and gives the open-loop impedance. Shorting CMS
 * kills the loop as well, so T = Zopen/Zclosed - 1.
 *
-* The phases are held in P1. While integrating, the Gm3 inputs only see
-* capacitors, so 10 Gohm across each Cint gives the differential mode
-* the DC path that the operating point needs. Its corner is near 20 Hz,
-* far below the CM crossover, and the CM loop has its own DC path
-* through the sense strings. With it the operating point converges in
-* the first Newton run at every corner.
+* The phases are held in P1. While integrating, the Gm3 inputs see only
+* capacitors, so the operating point needs DC paths there. Each input
+* has 100 Mohm to REF for its common mode and 10 Gohm to its own output
+* across Cint, so the differential mode has a DC loop gain near A3/100
+* and sits at zero. Resistors across Cint alone let the input CM follow
+* the outputs at DC, and ff_hot then converged to a second operating
+* point with the outputs near VDD and the pair's tail starved. Both
+* corners of these paths lie below 2 kHz, far under the CM crossover.
+* With them the operating point converges directly at every corner,
+* with no transient fallback.
 
 * ----------------------------------------------------------------
 * Supplies and control
@@ -47,15 +51,17 @@ XCLN   outn 0 cap_cmim w=36.5u l=36.5u
 XCGP   crp 0 cap_cmim w=4u l=4u
 XCGN   crn 0 cap_cmim w=4u l=4u
 
-* DC paths across Cint
-RDCP   xrrl.sump crp 1g
-RDCN   xrrl.sumn crn 1g
+* DC paths of the Gm3 inputs
+RDCP   xrrl.sump crp       10g
+RDCN   xrrl.sumn crn       10g
+RCMP   xrrl.sump xrrl.ref  100meg
+RCMN   xrrl.sumn xrrl.ref  100meg
 
 * ----------------------------------------------------------------
 * Probe
 * ----------------------------------------------------------------
 IPRB   0 xrrl.cms dc 0 ac 1
-CBRK   xrrl.cmg 0 1e-18
+CBRK   xrrl.ctp vdd 1e-18
 
 .control
 set num_threads=1
