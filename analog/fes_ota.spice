@@ -69,6 +69,13 @@ XR4N  TAIL4 S4N VSS rppd w=0.5u l=364u
 XM4P  D1P CRP S4P VDD sg13_lv_pmos w=20u l=1u ng=2
 XM4N  D1N CRN S4N VDD sg13_lv_pmos w=20u l=1u ng=2
 
+* Gm4's tail current leaves through the loads' cascode sources, so the
+* lower loads and their CMFB replica carry the pair's current alone.
+* Taken at D1 by the loads, it cost 0.1 V of differential swing at
+* ss_hot. A quarter of the VBN unit's W/L gives I0/2 a side.
+XK4P  SLP VBN VSS VSS sg13_lv_nmos w=2u l=8u ng=1
+XK4N  SLN VBN VSS VSS sg13_lv_nmos w=2u l=8u ng=1
+
 * ----------------------------------------------------------------
 * CHmid, straight in P1 and crossed in P2
 * ----------------------------------------------------------------

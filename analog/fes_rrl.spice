@@ -62,11 +62,15 @@ XCSN4  XN OUTN cap_cmim w=5.5u l=5.5u
 * difference. At ss_cold and 1.08 V the NMOS half carries the current
 * alone, 13 kohm at 0.3 V and 38 kohm at 0.4 V, against 0.2 pF of Cs.
 
-* inner plates on REF while not integrating
-XMN_HP  XP  enb  REF VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMP_HP  XP  en   REF VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMN_HN  XN  enb  REF VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMP_HN  XN  en   REF VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+* inner plates on VBN while not integrating
+* VBN is the level of Gm3's inputs in reset, so RRLEN's rise moves no
+* common-mode charge. Plates held on REF, the CMFB's reference at
+* 1.3 Mohm, coupled the output common mode into CRP and CRN and through
+* Gm4 back to D1, and the OTA's CM margin fell from 56 to 42 deg at ff_hot.
+XMN_HP  XP  enb  VBN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMP_HP  XP  en   VBN VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMN_HN  XN  enb  VBN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMP_HN  XN  en   VBN VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * CHr, straight in P1 and crossed in P2
 XMN_CA  XP  P1   YP  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1

@@ -23,7 +23,9 @@ vtsel tsel_src 0 0
 .csparam vdd_bench = {vdd}
 * KLU solves the extracted netlist in about 60 % of the time of the
 * default solver. The step stays at 50 ns for the settling time.
-.option klu
+* A reltol of 1e-3 moves no figure of this deck by a tenth of its margin
+* (design notes, section 3.13) and saves about 40 % of the run.
+.option klu reltol=1e-3
 .tran 10n {t_stop} 0 50n
 
 .control

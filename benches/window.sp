@@ -33,7 +33,9 @@ vtsel tsel_src 0 0
 * KLU solves the extracted netlist in about 60 % of the time of the
 * default solver. Reads are whole-period averages, so the step may grow
 * to 200 ns between edges (offset moved under 0.02 uV at tt and ss_cold).
-.option klu
+* A reltol of 1e-3 moves no figure of this deck by a tenth of its margin
+* (design notes, section 3.13) and saves about 40 % of the run.
+.option klu reltol=1e-3
 .tran 10n {t_stop} 0 200n
 
 .control
