@@ -1,12 +1,16 @@
 # ----------------------------------------------------------------------
 # evaluate.py   model figures from one parameter set
 # ----------------------------------------------------------------------
-from . import gain, noise, offset, power, ripple, wake
+from . import gain, noise, offset, power, ripple, rrl, wake
+
+# the offset deck reads its ripple at rest this many periods after RRLEN
+RIPPLE_READ_PERIODS = 6
 
 # ---- keys of a sample run: ripple against swing ----
 RIPPLE_KEYS = [
     "f_chop_hz", "cin_f", "cfb_f", "cp_f", "gbw_hz",
     "vos_ota_v", "swing_high_v", "swing_low_v", "full_scale_out_v",
+    "k_rrl_per_period", "drift_rrl_v", "vos3_v", "gm4_ratio",
 ]
 
 # ---- keys of a nominal run ----
@@ -16,6 +20,7 @@ REQUIRED = RIPPLE_KEYS + [
     "vos_stage2_v", "dq_chin_c", "vn_white_v_per_rthz", "vn_corner_hz",
     "reset_max_s", "bias_start_s", "settle_tolerance",
     "i_active_a", "i_powerdown_a", "awake_s", "window_s",
+    "temperature_k", "i_rrl_block_a", "i_tail4_a",
 ]
 
 
@@ -26,8 +31,19 @@ def evaluate_ripple(p):
     beta = gain.feedback_factor(p["cin_f"], p["cfb_f"], p["cp_f"])
     tau = ripple.loop_time_constant(beta, p["gbw_hz"])
     peak = ripple.ripple_peak(p["vos_ota_v"], beta, period, tau)
+    # The output carries the uncorrected peak until the RRL has acted,
+    # so the swing margin stays on it.
     margin = ripple.swing_margin(p["swing_high_v"], p["swing_low_v"], p["full_scale_out_v"], peak)
-    return {"beta": beta, "tau_s": tau, "ripple_peak_v": peak, "swing_margin_v": margin}
+
+    # ---- ripple-reduction loop ----
+    k_rrl = p["k_rrl_per_period"]
+    tau_rrl = rrl.time_constant(k_rrl, rrl.ripple_factor(beta, period, tau), p["gm4_ratio"])
+    injection = rrl.injection_ripple(p["drift_rrl_v"], k_rrl, p["vos3_v"])
+    floor = rrl.ripple_floor(p["vos3_v"], injection)
+    read = rrl.ripple_after_loop(peak, floor, RIPPLE_READ_PERIODS, tau_rrl)
+    return {"beta": beta, "tau_s": tau, "ripple_peak_v": peak, "swing_margin_v": margin,
+            "tau_rrl_periods": tau_rrl, "injection_v": injection, "ripple_floor_v": floor,
+            "ripple_read_v": read}
 
 
 def evaluate(p):
@@ -65,8 +81,16 @@ def evaluate(p):
     figures["t_wake_s"] = wake.wake_time(p["reset_max_s"], p["bias_start_s"],
                                          figures["tau_s"], period, p["settle_tolerance"])
 
+    # The held noise deck holds the RRL in its reset, so its white level
+    # already carries Gm4. Gm4's part is a figure of its own.
+    vn_gm4 = rrl.gm4_input_noise_bound(p["gm4_ratio"], p["gm1_s"], p["temperature_k"])
+    figures["vn_gm4_v_per_rthz"] = vn_gm4
+    figures["gm4_noise_share"] = rrl.noise_share(vn_gm4, p["vn_white_v_per_rthz"])
+
     # ---- power ----
     figures["p_active_w"] = p["vdd_v"] * p["i_active_a"]
+    figures["i_rrl_a"] = rrl.rrl_current(p["i_rrl_block_a"], p["i_tail4_a"])
+    figures["p_rrl_w"] = rrl.rrl_power(p["vdd_v"], figures["i_rrl_a"])
     figures["p_window_w"] = power.window_power(p["vdd_v"], p["i_active_a"], p["i_powerdown_a"],
                                                p["awake_s"], p["window_s"])
     return figures

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model  # noqa: E402
-from model import gain, noise, offset, power, ripple, wake  # noqa: E402
+from model import gain, noise, offset, power, ripple, rrl, wake  # noqa: E402
 from model.parameters import ParameterError  # noqa: E402
 import model_bench  # noqa: E402
 from fesmeas import MeasurementError  # noqa: E402
@@ -164,6 +164,87 @@ def test_swing_margin_refuses_one_sided_swing():
 
 
 # ----------------------------------------------------------------------
+# Ripple-reduction loop
+# ----------------------------------------------------------------------
+def test_ripple_factor_is_the_peak_per_volt():
+    assert rrl.ripple_factor(0.01, 10e-6, 2.5e-6) == pytest.approx(100 * math.tanh(1))
+    assert rrl.ripple_factor(0.01, 10e-6, 2.5e-6) * 1e-3 == pytest.approx(
+        ripple.ripple_peak(1e-3, 0.01, 10e-6, 2.5e-6))
+
+
+def test_rrl_time_constant_known():
+    # 0.8 x 75 x 1/60 = 1 a period
+    assert rrl.time_constant(0.8, 75.0, 1 / 60) == pytest.approx(1.0)
+    assert rrl.time_constant(0.4, 75.0, 1 / 60) == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        rrl.time_constant(-0.8, 75.0, 1 / 60)
+
+
+def test_rrl_time_constant_against_stepped_loop():
+    """A loop that removes the fraction 1/tau of the ripple a period,
+    run in small steps, decays as exp(-n/tau)."""
+    k_rrl, ripple_gain, ratio = 0.87, 70.0, 1 / 70
+    tau_rrl = rrl.time_constant(k_rrl, ripple_gain, ratio)
+    steps = 10000
+    offset_left, correction = 2e-3, 0.0
+    for _ in range(3 * steps):
+        ripple_now = ripple_gain * (offset_left - ratio * correction)
+        correction += k_rrl * ripple_now / steps
+    left = ripple_gain * (offset_left - ratio * correction)
+    assert left / (ripple_gain * offset_left) == pytest.approx(math.exp(-3 / tau_rrl), rel=1e-3)
+
+
+def test_injection_is_the_drift_less_gm3_offset():
+    # drift 0.8 (0.2 mV - 0.05 mV) a period
+    assert rrl.injection_ripple(0.12e-3, 0.8, 0.2e-3) == pytest.approx(-0.05e-3)
+    assert rrl.injection_ripple(0.16e-3, 0.8, 0.2e-3) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_ripple_floor_keeps_signs():
+    assert rrl.ripple_floor(0.2e-3, -0.05e-3) == pytest.approx(0.15e-3)
+    assert rrl.ripple_floor(-0.2e-3, -0.05e-3) == pytest.approx(0.25e-3)
+
+
+def test_ripple_after_loop_known():
+    expected = 0.2e-3 + (66e-3 - 0.2e-3) * math.exp(-6 / 1.3)
+    assert rrl.ripple_after_loop(66e-3, 0.2e-3, 6, 1.3) == pytest.approx(expected)
+    assert rrl.ripple_after_loop(66e-3, 0.2e-3, 0, 1.3) == pytest.approx(66e-3)
+    assert rrl.ripple_after_loop(66e-3, 0.2e-3, 400, 1.3) == pytest.approx(0.2e-3)
+    with pytest.raises(ValueError):
+        rrl.ripple_after_loop(66e-3, -0.2e-3, 6, 1.3)
+
+
+def test_degenerated_pair_noise_known():
+    four_kt = 4 * rrl.BOLTZMANN * 300
+    # no degeneration: channel noise alone
+    assert rrl.degenerated_current_noise(10e-6, 0.0, 0.7, 300) == pytest.approx(four_kt * 0.7 * 10e-6)
+    # gm R = 3: (0.7 gm + 3 gm) / 16
+    assert rrl.degenerated_current_noise(10e-6, 300e3, 0.7, 300) == pytest.approx(
+        four_kt * 3.7 * 10e-6 / 16)
+
+
+def test_gm4_noise_bound_is_gamma_one():
+    gm, resistance, gm1 = 15e-6, 190e3, 280e-6
+    effective = gm / (1 + gm * resistance)
+    exact = rrl.gm4_input_noise(rrl.degenerated_current_noise(gm, resistance, 1.0, 300), gm1)
+    assert rrl.gm4_input_noise_bound(effective / gm1, gm1, 300) == pytest.approx(exact)
+    below = rrl.gm4_input_noise(rrl.degenerated_current_noise(gm, resistance, 0.65, 300), gm1)
+    assert below < exact
+
+
+def test_gm4_input_noise_known():
+    # both sides: sqrt(2 x 4kT x 4 uS) / 280 uS
+    current = 4 * rrl.BOLTZMANN * 300 * 4e-6
+    assert rrl.gm4_input_noise(current, 280e-6) == pytest.approx(math.sqrt(2 * current) / 280e-6)
+    assert rrl.noise_share(3e-9, 20e-9) == pytest.approx(0.0225)
+
+
+def test_rrl_current_and_power():
+    assert rrl.rrl_current(2e-6, 1e-6) == pytest.approx(3e-6)
+    assert rrl.rrl_power(1.2, 3e-6) == pytest.approx(3.6e-6)
+
+
+# ----------------------------------------------------------------------
 # Offset
 # ----------------------------------------------------------------------
 def test_duty_offset_sign_follows_duty():
@@ -271,6 +352,23 @@ def test_evaluate_known_gain():
     assert figures["gain_db"] == pytest.approx(20 * math.log10(100 / 1.1 * 0.99))
     assert figures["vos_residual_v"] == pytest.approx(2e-6)
     assert figures["swing_margin_v"] == pytest.approx(0.25 - figures["ripple_peak_v"])
+
+
+def test_evaluate_known_rrl():
+    values = model.read_parameters(CASES / "model_params_good.txt", model.REQUIRED)
+    figures = model.evaluate(values)
+    ripple_gain = math.tanh(10e-6 / (4 * figures["tau_s"])) / figures["beta"]
+    tau_rrl = 1 / (0.8 * ripple_gain * 0.0125)
+    assert figures["tau_rrl_periods"] == pytest.approx(tau_rrl)
+    # drift 0.24 mV at k 0.8 is a floor of 0.3 mV, 0.1 mV of it injection
+    assert figures["injection_v"] == pytest.approx(0.1e-3)
+    assert figures["ripple_floor_v"] == pytest.approx(0.3e-3)
+    assert figures["ripple_read_v"] == pytest.approx(
+        0.3e-3 + (figures["ripple_peak_v"] - 0.3e-3) * math.exp(-6 / tau_rrl))
+    assert figures["i_rrl_a"] == pytest.approx(3e-6)
+    assert figures["p_rrl_w"] == pytest.approx(3.6e-6)
+    assert figures["vn_gm4_v_per_rthz"] == pytest.approx(
+        math.sqrt(8 * rrl.BOLTZMANN * 300 * 0.0125 / 250e-6))
 
 
 # ----------------------------------------------------------------------
