@@ -455,32 +455,73 @@ def test_mismatch_header_is_recognised():
 from model import compare_ripple  # noqa: E402
 
 
-def write_runs(folder, log_name, values):
-    for name, value in values.items():
+def write_runs(folder, log_name, lines):
+    for name, text in lines.items():
         run = folder / name
         run.mkdir(parents=True)
-        (run / log_name).write_text(f"vos_uv = 1.0\nripple_peak_v = {value}\n")
+        (run / log_name).write_text(text)
 
 
-@pytest.mark.parametrize("first, second", [(0.03, 0.01), (0.01, 0.03)])
+def write_offset(root, values):
+    write_runs(root / "spec" / "offset", "post.log",
+               {name: f"vos_uv = 1.0\nripple_early_mv = 9\nripple_rest_mv = {value}\n"
+                for name, value in values.items()})
+
+
+def write_model(root, values):
+    write_runs(root / "spec" / "model", "command.log",
+               {name: f"ripple_peak_v = {peak}\nripple_read_mv = {read}\n"
+                for name, (peak, read) in values.items()})
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.1), (0.1, 0.3)])
 def test_ripple_sets_worst_and_spread(tmp_path, first, second):
-    write_runs(tmp_path / "spec" / "offset", "post.log",
-               {"tt_sample_1": first, "tt_sample_2": second, "ss_hot_sample_1": 0.02})
-    values = compare_ripple.sample_values(tmp_path / "spec" / "offset", "post.log")
+    write_offset(tmp_path, {"tt_sample_1": first, "tt_sample_2": second, "ss_hot_sample_1": 0.2})
+    values = compare_ripple.sample_values(tmp_path / "spec" / "offset", "post.log", "ripple_rest_mv")
     assert sorted(values) == ["ss_hot", "tt"]
-    assert compare_ripple.summary(values["tt"]) == pytest.approx((0.03, 0.02, 2))
+    assert compare_ripple.summary(values["tt"]) == pytest.approx((0.3, 0.2, 2))
 
 
 def test_ripple_sets_refuse_garbled_log(tmp_path):
     run = tmp_path / "tt_sample_1"
     run.mkdir()
-    (run / "post.log").write_text("ripple_peak_v = 0.01\nripple_peak_v = 0.02\n")
+    (run / "post.log").write_text("ripple_rest_mv = 0.1\nripple_rest_mv = 0.2\n")
     with pytest.raises(ValueError, match="expected one"):
-        compare_ripple.sample_values(tmp_path, "post.log")
-    (run / "post.log").write_text("vos_uv = 1\n")
+        compare_ripple.sample_values(tmp_path, "post.log", "ripple_rest_mv")
+    (run / "post.log").write_text("ripple_early_mv = 1\n")
     with pytest.raises(ValueError, match="expected one"):
-        compare_ripple.sample_values(tmp_path, "post.log")
+        compare_ripple.sample_values(tmp_path, "post.log", "ripple_rest_mv")
 
 
 def test_ripple_comparison_fails_without_runs(tmp_path):
     assert compare_ripple.main(["compare_ripple", str(tmp_path)]) == 1
+
+
+def test_ripple_comparison_passes_on_full_sets(tmp_path, capsys):
+    write_offset(tmp_path, {"tt_sample_1": 0.4, "tt_sample_2": 0.9})
+    write_model(tmp_path, {"tt_sample_1": (0.030, 0.35), "tt_sample_2": (0.060, 0.5)})
+    assert compare_ripple.main(["compare_ripple", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "model, before RRL" in printed and "60.000" in printed
+    assert "offset, at rest" in printed and "0.900" in printed
+
+
+def test_ripple_comparison_fails_on_missing_set(tmp_path, capsys):
+    write_offset(tmp_path, {"tt_sample_1": 0.4, "ss_hot_sample_1": 0.5})
+    write_model(tmp_path, {"tt_sample_1": (0.030, 0.35)})
+    assert compare_ripple.main(["compare_ripple", str(tmp_path)]) == 1
+    assert "ss_hot: no set of model" in capsys.readouterr().err
+
+
+def test_ripple_comparison_fails_on_unequal_counts(tmp_path, capsys):
+    write_offset(tmp_path, {"tt_sample_1": 0.4, "tt_sample_2": 0.9})
+    write_model(tmp_path, {"tt_sample_1": (0.030, 0.35)})
+    assert compare_ripple.main(["compare_ripple", str(tmp_path)]) == 1
+    assert "unequal sample counts" in capsys.readouterr().err
+
+
+def test_ripple_comparison_fails_without_the_read(tmp_path, capsys):
+    write_offset(tmp_path, {"tt_sample_1": 0.4})
+    write_runs(tmp_path / "spec" / "model", "command.log", {"tt_sample_1": "ripple_peak_v = 0.03\n"})
+    assert compare_ripple.main(["compare_ripple", str(tmp_path)]) == 1
+    assert "0 ripple_read_mv lines" in capsys.readouterr().err
