@@ -30,6 +30,8 @@ AWAKE = 60e-6
 BRIDGE_ARM = 5e3
 # Swing edge: the incremental gain has fallen 1 % below its small-signal value.
 SWING_DROP = 0.01
+DECKS = ROOT / "benches" / "model"
+RIPPLE_AMPLITUDE = 10e-3
 
 
 # ----------------------------------------------------------------------
@@ -472,6 +474,22 @@ def spiceinit(folder):
 def run_deck(folder, name, deck, figures):
     path = folder / f"{name}.sp"
     path.write_text(deck)
+    return run_ngspice(folder, path, figures)
+
+
+def run_file_deck(folder, name, values, figures):
+    """Run benches/model/NAME.sp in the run folder with run.inc holding
+    one .param line for each of values."""
+    width = max(len(key) for key in values)
+    lines = [f".param {key:<{width}} = {value:.10g}" for key, value in values.items()]
+    (folder / "run.inc").write_text("\n".join(lines) + "\n")
+    path = folder / f"{name}.sp"
+    path.write_text((DECKS / f"{name}.sp").read_text())
+    return run_ngspice(folder, path, figures)
+
+
+def run_ngspice(folder, path, figures):
+    name = path.stem
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
                             text=True)
     log = result.stdout + result.stderr
@@ -509,6 +527,13 @@ def is_mismatch(header):
     if not sections:
         raise MeasurementError("header calls no model library")
     return any(section.lower().endswith("_mismatch") for section in sections)
+
+
+def header_temperature(header):
+    values = re.findall(r"^\.temp\s+(\S+)", header, re.IGNORECASE | re.MULTILINE)
+    if len(values) != 1:
+        raise MeasurementError("header sets the temperature other than once")
+    return parse_value(values[0]) + 273.15
 
 
 def header_vdd(header):
@@ -697,6 +722,56 @@ def injection_charge(folder, header, netlist, vdd):
     return -fesmeas.period_average(time, wave["i_diff"], time[-1], period, 2) * period
 
 
+def rrl_parameters(folder, vdd):
+    """Gm3's offset, Gm4 over gm1, the integrator's drift and rate, and
+    the supply currents of fes_rrl and Gm4.
+
+    The rate deck reads CRP-CRN late in P2: dV_0 over a period with the
+    outputs still, then the change a period with a square-wave ripple of
+    amplitude A, which is dV_0 - k_rrl A.
+    """
+    period = 1 / F_CHOP
+    offset = run_file_deck(folder, "rrl_vos3", {"tclk": period, "aripple": RIPPLE_AMPLITUDE},
+                           ["vos3", "cr_cm", "i_itst"])
+    # I0/4 is near 0.25 uA at every corner; far less is a bias left off
+    if not offset["i_itst"] > 0.05e-6:
+        raise MeasurementError(f"the bias gives {offset['i_itst']:g} A at ITST in the offset deck")
+
+    transconductance = run_file_deck(folder, "gm4", {"cr_cm": offset["cr_cm"]},
+                                     ["gm4_ratio", "i_tail4"])
+    if not transconductance["gm4_ratio"] > 0:
+        raise MeasurementError(f"gm4/gm1 is {transconductance['gm4_ratio']:g}")
+
+    times = run_file_deck(folder, "rrl_rate", {"tclk": period, "aripple": RIPPLE_AMPLITUDE},
+                          ["t_en", "t_r0", "t_r1", "t_r2", "t_r3"])
+    time, wave = fesmeas.read_wrdata(folder / "rrl_rate.dat", ["vd", "i_rrl", "p1", "rrlen"])
+    if time[-1] < times["t_r3"]:
+        raise MeasurementError("the rate run ends before its last read")
+    if wave["p1"].max() < 0.9 * vdd or wave["p1"].min() > 0.1 * vdd:
+        raise MeasurementError("the chopper phases did not switch in the rate run")
+    enabled = time[wave["rrlen"] > vdd / 2]
+    if not len(enabled) or enabled[0] > times["t_r0"] - period / 2:
+        raise MeasurementError("RRLEN does not rise ahead of the rate run's first read")
+    read = {name: float(np.interp(times[name], time, wave["vd"]))
+            for name in ("t_r0", "t_r1", "t_r2", "t_r3")}
+    drift = read["t_r1"] - read["t_r0"]
+    with_ripple = (read["t_r3"] - read["t_r1"]) / 2
+    k_rrl = (drift - with_ripple) / RIPPLE_AMPLITUDE
+    if not k_rrl > 0:
+        raise MeasurementError(f"the integrator's rate against ripple is {k_rrl:g}, not a loop")
+    block_current = fesmeas.period_average(time, wave["i_rrl"], times["t_r3"], period, 1)
+    return {
+        "k_rrl_per_period": k_rrl,
+        "drift_rrl_v": drift,
+        "vos3_v": offset["vos3"],
+        "gm4_ratio": transconductance["gm4_ratio"],
+    }, {
+        "i_rrl_block_a": block_current,
+        "i_tail4_a": transconductance["i_tail4"],
+        "cr_cm_v": offset["cr_cm"],
+    }
+
+
 def wake_edges():
     text = (ROOT / "rtl" / "fes_ctrl.sv").read_text()
     match = re.search(r"WAKE_EDGES\s*=\s*(\d+)", text)
@@ -730,6 +805,12 @@ def main():
         params, extra = block_parameters(folder, header, netlist, nominal=not sample)
         params.update(swing_parameters(folder, header, netlist, vdd))
 
+        # the plain decks include the corner's header and the cells
+        (folder / "header.inc").write_text(header)
+        (folder / "cells.inc").write_text(f".include {os.environ['SIGNOFF_NETLIST']}\n")
+        loop, rrl_currents = rrl_parameters(folder, vdd)
+        params.update(loop)
+
         # Mismatch samples hold block runs only, so the whole-IP reference
         # runs in the nominal run alone.
         if sample:
@@ -745,6 +826,9 @@ def main():
             params.update({
                 "duty": 0.5,
                 "vdd_v": vdd,
+                "temperature_k": header_temperature(header),
+                "i_rrl_block_a": rrl_currents["i_rrl_block_a"],
+                "i_tail4_a": rrl_currents["i_tail4_a"],
                 "reset_max_s": wake_edges() / F_CHOP,
                 "settle_tolerance": SETTLE_TOLERANCE,
                 "awake_s": AWAKE,
@@ -764,6 +848,14 @@ def main():
         print_figure("tau_us", result["tau_s"] * 1e6)
         print_figure("ripple_peak_v", result["ripple_peak_v"])
         print_figure("swing_margin_v", result["swing_margin_v"])
+        print_figure("k_rrl", read["k_rrl_per_period"])
+        print_figure("gm4_ratio", read["gm4_ratio"])
+        print_figure("tau_rrl_periods", result["tau_rrl_periods"])
+        print_figure("vos3_mv", read["vos3_v"] * 1e3)
+        print_figure("chr_injection_mv", result["injection_v"] * 1e3)
+        print_figure("ripple_floor_mv", result["ripple_floor_v"] * 1e3)
+        print_figure("ripple_read_mv", result["ripple_read_v"] * 1e3)
+        print_figure("cr_cm_v", rrl_currents["cr_cm_v"])
         if not sample:
             print_figure("a0_db", 20 * math.log10(read["a0_v_per_v"]))
             print_figure("cp_pf", read["cp_f"] * 1e12)
@@ -779,6 +871,10 @@ def main():
             print_figure("vos_residual_uv", result["vos_residual_v"] * 1e6)
             print_figure("vn_white_nv", read["vn_white_v_per_rthz"] * 1e9)
             print_figure("vn_chopped_nv", result["vn_chopped_v_per_rthz"] * 1e9)
+            print_figure("vn_gm4_nv", result["vn_gm4_v_per_rthz"] * 1e9)
+            print_figure("gm4_noise_pct", result["gm4_noise_share"] * 100)
+            print_figure("i_rrl_ua", result["i_rrl_a"] * 1e6)
+            print_figure("p_rrl_uw", result["p_rrl_w"] * 1e6)
             print_figure("t_wake_us", result["t_wake_s"] * 1e6)
             print_figure("p_active_uw", result["p_active_w"] * 1e6)
             print_figure("p_window_uw", result["p_window_w"] * 1e6)

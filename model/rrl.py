@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# rrl.py   ripple-reduction loop: time constant, floor, noise, power
+# rrl.py   ripple-reduction loop time constant, floor, noise and power
 # ----------------------------------------------------------------------
 import math
 
