@@ -449,6 +449,21 @@ def test_mismatch_header_is_recognised():
         model_bench.is_mismatch(".temp 27\n")
 
 
+def test_header_temperature_in_kelvin():
+    assert model_bench.header_temperature((CASES / "header_ss_hot.sp").read_text()) == pytest.approx(358.15)
+    with pytest.raises(MeasurementError):
+        model_bench.header_temperature((CASES / "header_no_temp.sp").read_text())
+
+
+@pytest.mark.parametrize("deck", ["rrl_rate", "rrl_vos3", "gm4"])
+def test_plain_decks_take_their_includes(deck):
+    lines = (ROOT / "benches" / "model" / f"{deck}.sp").read_text().splitlines()
+    assert lines[0] and lines[0][0] not in "*.+"
+    for include in ("header.inc", "cells.inc", "run.inc"):
+        assert f".include {include}" in lines
+    assert lines[-1] == ".end"
+
+
 # ----------------------------------------------------------------------
 # Ripple comparison
 # ----------------------------------------------------------------------
