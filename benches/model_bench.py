@@ -480,8 +480,9 @@ def run_deck(folder, name, deck, figures):
 def run_file_deck(folder, name, values, figures):
     """Run benches/model/NAME.sp in the run folder with run.inc holding
     one .param line for each of values."""
-    width = max(len(key) for key in values)
-    lines = [f".param {key:<{width}} = {value:.10g}" for key, value in values.items()]
+    width = max((len(key) for key in values), default=0)
+    lines = [f"* {name} parameters"]
+    lines += [f".param {key:<{width}} = {value:.10g}" for key, value in values.items()]
     (folder / "run.inc").write_text("\n".join(lines) + "\n")
     path = folder / f"{name}.sp"
     path.write_text((DECKS / f"{name}.sp").read_text())
@@ -731,9 +732,8 @@ def rrl_parameters(folder, vdd):
     amplitude A, which is dV_0 - k_rrl A.
     """
     period = 1 / F_CHOP
-    offset = run_file_deck(folder, "rrl_vos3", {"tclk": period, "aripple": RIPPLE_AMPLITUDE},
-                           ["vos3", "cr_cm", "i_itst"])
-    # I0/4 is near 0.25 uA at every corner; far less is a bias left off
+    offset = run_file_deck(folder, "rrl_vos3", {}, ["vos3", "cr_cm", "i_itst"])
+    # ITST carries I0/4, near 0.25 uA at every corner, so far less means a bias left off
     if not offset["i_itst"] > 0.05e-6:
         raise MeasurementError(f"the bias gives {offset['i_itst']:g} A at ITST in the offset deck")
 
