@@ -32,6 +32,7 @@ BRIDGE_ARM = 5e3
 SWING_DROP = 0.01
 DECKS = ROOT / "benches" / "model"
 RIPPLE_AMPLITUDE = 10e-3
+CR_LEVELS = (0.15, 0.50)
 
 
 # ----------------------------------------------------------------------
@@ -732,10 +733,14 @@ def rrl_parameters(folder, vdd):
     amplitude A, which is dV_0 - k_rrl A.
     """
     period = 1 / F_CHOP
-    offset = run_file_deck(folder, "rrl_vos3", {}, ["vos3", "cr_cm", "i_itst"])
+    offset = run_file_deck(folder, "rrl_vos3", {}, ["vos3", "cr_cm", "i_itst", "t_read"])
     # ITST carries I0/4, near 0.25 uA at every corner, so far less means a bias left off
     if not offset["i_itst"] > 0.05e-6:
         raise MeasurementError(f"the bias gives {offset['i_itst']:g} A at ITST in the offset deck")
+    # REF spans 0.23 V to 0.39 V over the corners
+    if not CR_LEVELS[0] < offset["cr_cm"] < CR_LEVELS[1]:
+        raise MeasurementError(f"CRP and CRN sit at {offset['cr_cm']:g} V in the offset deck, "
+                               f"outside {CR_LEVELS[0]:g} V to {CR_LEVELS[1]:g} V")
 
     transconductance = run_file_deck(folder, "gm4", {"cr_cm": offset["cr_cm"]},
                                      ["gm4_ratio", "i_tail4"])
