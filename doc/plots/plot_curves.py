@@ -151,31 +151,40 @@ def sample_figures(bench_folder, corner, names):
 
 
 def plot_offset(spec, out):
+    """Residual offset and ripple of every sample as sorted sets.
+
+    The ripple panel is logarithmic, so the model's ripple before the
+    ripple-reduction loop and both ripples after it share one axis.
+    """
     figure, (left, right) = plt.subplots(1, 2, figsize=(7.0, 3.2))
     for index, corner in enumerate(CORNERS):
-        transistors = sample_figures(spec / "offset", corner, ["vos_uv", "ripple_peak_v"])
+        transistors = sample_figures(spec / "offset", corner, ["vos_uv", "ripple_rest_mv"])
         if len(transistors["vos_uv"]) == 0:
             raise MeasurementError(f"no offset samples at {corner}")
         rank = np.arange(1, len(transistors["vos_uv"]) + 1)
         left.plot(rank, np.sort(transistors["vos_uv"]), "o-", ms=3, lw=0.8,
                   color=f"C{index}", label=corner)
-        right.plot(rank, np.sort(transistors["ripple_peak_v"]) * 1e3, "o-", ms=3, lw=0.8,
-                   color=f"C{index}", label=f"{corner}")
+        right.semilogy(rank, np.sort(transistors["ripple_rest_mv"]), "o-", ms=3, lw=0.8,
+                       color=f"C{index}", label=f"{corner}")
         model_folder = spec / "model"
         if model_folder.exists():
-            model = sample_figures(model_folder, corner, ["ripple_peak_v"])["ripple_peak_v"]
-            if len(model):
-                right.plot(np.arange(1, len(model) + 1), np.sort(model) * 1e3, "x--", ms=4,
-                           lw=0.6, color=f"C{index}")
+            model = sample_figures(model_folder, corner, ["ripple_peak_v", "ripple_read_mv"])
+            count = len(model["ripple_read_mv"])
+            if count:
+                right.semilogy(np.arange(1, count + 1), np.sort(model["ripple_read_mv"]), "x--",
+                               ms=4, lw=0.6, color=f"C{index}")
+                right.semilogy(np.arange(1, count + 1), np.sort(model["ripple_peak_v"]) * 1e3, "+:",
+                               ms=4, lw=0.6, color=f"C{index}")
     left.set_xlabel("sample, sorted")
     left.set_ylabel("residual input offset (uV)")
     left.set_ylim(-50, 50)
     left.axhline(0, lw=0.5, color="k")
+    right.axhline(2, lw=0.8, color="k")
     right.set_xlabel("sample, sorted")
     right.set_ylabel("output ripple peak (mV)")
-    right.set_title("o transistors, x model (sorted sets)", fontsize=8)
+    right.set_title("o transistors after the loop, x model after, + model before", fontsize=7)
     for axes in (left, right):
-        axes.grid(alpha=0.3)
+        axes.grid(alpha=0.3, which="both")
         axes.legend(fontsize=6)
     figure.tight_layout()
     figure.savefig(out / "offset_ripple.png", dpi=DPI)
