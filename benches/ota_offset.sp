@@ -61,6 +61,10 @@ cldn   outn 0 2p
 
 .option method=gear reltol=1e-4
 
+* The default 100 Newton steps can leave the held operating point to the
+* transient fallback. With 1000 it converges in DC.
+.option itl1=1000
+
 .control
 set num_threads=1
 

@@ -63,6 +63,10 @@ RCMN   xrrl.sumn xrrl.ref  100meg
 IPRB   0 xrrl.cms dc 0 ac 1
 CBRK   xrrl.ctp vdd 1e-18
 
+* The default 100 Newton steps can leave the held operating point to the
+* transient fallback. With 1000 it converges in DC.
+.option itl1=1000
+
 .control
 set num_threads=1
 

@@ -176,6 +176,63 @@ gain moves the crossover along a flat phase. The planted CMFB fault is
 therefore RRC at four times its length, which reads 39.0 degrees at
 ff_hot (twice its length reads 52.0).
 
+The comment of that fault first said that the longer resistor moves a
+pole. An operating point of the faulted core shows the larger effect
+(bench stab, ff_hot, extracted OTA, scratch copies). The fourfold resistor
+drops 0.48 V in place of 0.12 V, which lifts LOADA to 0.82 V while the
+lower loads hold LOADB at 0.34 V. XMRC and the load cascodes XMCP and XMCN
+are then left with about 10 mV from drain to source, deep in the linear
+region, and the CM loop gain falls from 56.9 dB to 42.1 dB with the margin
+from 56.3 to 35.9 degrees. Adding three times LOADB's gate capacitance to
+an unfaulted core, which moves that pole as far, costs only 5.8 degrees.
+The patch now says so.
+
+2.7 Linear range of Gm4 short of its budget
+-------------------------------------------
+
+Gm4 is a PMOS pair of one I0 with rppd degeneration, sized for gm4/gm1 of
+1/70 (0.0143 at tt, 0.0137 to 0.0144 over the corners, bench gm4,
+extracted OTA). The budget asked for a linear range of +/-220 mV of
+CRP-CRN, and the incremental ratio stays within 10 % over +/-170 mV at tt,
++/-125 mV at ss_cold and +/-215 mV at ff_hot. At +/-220 mV the pair must
+steer 0.78 uA of its 1 uA tail at tt and 0.70 uA of 0.69 uA at ss_cold,
+and no device size moved the range by more than 10 mV (scratch runs of
+8u/1u to 40u/1u). Full steering still corrects I0/gm1 at the input, 4.0 mV
+at tt and 3.0 mV at ss_cold, and the largest OTA offset of the sign-off
+samples is under 1 mV, so the loop works in the linear part. A tail of two
+I0 would reach +/-300 mV at 1 uA more and 86 mV of tail headroom at
+ss_cold, and was not taken.
+
+2.8 Swing lost to Gm4's tail current
+------------------------------------
+
+With Gm4 in place the model bench's swing edge at ss_hot fell from
++/-0.61 V to +/-0.51 V differential, 7 mV beyond full scale before any
+ripple, and the model's ripple against swing row failed in two samples of
+ten (model bench, ss_hot, nominal and two samples, extracted OTA). Gm4's
+tail current flowed into D1P and D1N and out through the loads, which
+moved the CMFB's replica toward the end of its range. Two NMOS sinks of
+I0/2 on VBN now take that current from the loads' cascode sources, so the
+lower loads and the replica carry the pair's current alone. The edge is
++/-0.62 V again and the open-loop gain at ff_hot reads 73.3 dB against
+73.0 dB without the sinks (model bench and ota_loop, schematic, scratch
+runs). Sinks at D1 itself restored the swing as well but cost 1.5 dB of
+open-loop gain, because their output resistance sits across the first
+stage.
+
+2.9 CM margin lost to the loop's sense plates
+---------------------------------------------
+
+With fes_rrl in the stab deck the OTA's common-mode margin fell from
+56.3 to 41.6 degrees at ff_hot (bench stab, extracted OTA, the loop held
+in its reset). The inner plates of Cs were held on REF, which is both
+fes_rrl's 1.3 Mohm CMFB reference and a node the output common mode
+reaches through 0.37 pF. That closed a second path from the outputs
+through Gm3's CMFB to CRP and CRN and through Gm4 to D1. The plates are now
+held on VBN, the level of Gm3's inputs in reset, and the margin reads
+49.6 degrees (57.8 at tt). Held on VSS the margin read 55.8 degrees, but
+every RRLEN rise would then pull charge from Gm3's floating inputs.
+
 3. Benches
 ==========
 
@@ -305,6 +362,96 @@ far below the chopper band. The noise now reads 20.0 (tt), 18.6 (ss_cold),
 ff_hot moved from 56.2 to 56.3 degrees (benches noise and stab, extracted
 OTA). In the IP the same leakage moves the summing nodes by about 5 mV in
 a whole 1 ms window, and the reset restores them in every window.
+
+3.13 Whole-IP decks slower with the loop
+----------------------------------------
+
+The ripple-reduction loop lengthened every whole-IP transient by about a
+fifth (gain deck at tt, extracted OTA, 145 s before and 175 s with the
+loop, one run alone), which would have taken the whole run past its
+200 CPU-minute budget. The decks that read whole-period averages or the
+wake-up (offset, offset_duty, gain, power, window, wake and wake_release)
+now solve at reltol 1e-3 in place of the configuration's 1e-4. The table
+below gives each deck's figures at both tolerances (``signoff sim`` on one
+corner, extracted OTA, the loop in place).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 24 24
+
+   * - Deck and corner
+     - Figure
+     - reltol 1e-4
+     - reltol 1e-3
+   * - offset, tt
+     - vos_uv, ripple_rest_mv, CPU seconds
+     - -0.188, 0.303, 92
+     - -0.178, 0.335, 58
+   * - offset, tt, samples 1 and 2
+     - vos_uv; ripple_rest_mv
+     - 0.645, -1.022; 1.307, 0.530
+     - 0.645, -1.014; 1.299, 0.531
+   * - gain, tt
+     - gain_db, ripple_fs_mv, CPU seconds
+     - 39.916, 49.50, 175
+     - 39.916, 49.64, 105
+   * - wake, tt
+     - t_wake_us, read_gain_db
+     - 41.6, 39.91
+     - 41.6, 39.91
+   * - wake_release, ss_cold, samples 1 and 2
+     - t_wake_us
+     - 44.0 to 44.2
+     - 44.0 to 44.2
+   * - window, tt
+     - read_gain_db
+     - 39.905
+     - 39.905
+   * - power, tt
+     - p_active_uw, i_pd_na
+     - 46.317, 13.9
+     - 46.316, 16.4
+   * - testgain, tt
+     - delta_db
+     - 0.169
+     - 0.203
+
+Every figure moved by less than a tenth of its margin except the test
+gain's delta_db, which moved by 0.034 dB against a tenth of 0.033 dB, so
+the test-gain deck keeps 1e-4.
+
+3.14 Held AC decks fell back to a transient operating point
+-----------------------------------------------------------
+
+In the sign-off run of commit ccad90f the operating points of the noise
+deck and the stab deck at ff_hot, and of the ota_offset deck at ss_cold,
+converged only by ngspice's transient fallback after gmin and source
+stepping failed. Their .noise and .ac figures rest on that point. The
+three decks, and the new rrl_stab deck, now allow 1000 Newton iterations
+(``.option itl1=1000``), and each converges in DC through gmin stepping at
+every corner (the runs of ``signoff sim`` at the four corners logged no
+transient operating point). On the stab deck at ff_hot the margins moved
+by 0.15 degrees (88.2 to 88.4 differential, 56.3 to 56.2 common mode,
+extracted OTA, before the loop was added).
+
+3.15 Low end of the held noise density
+--------------------------------------
+
+The datasheet's curve of the held amplifier's input density rises below
+about 10 kHz, to 338 uV/rtHz at 1 Hz at tt. Its bench resistors are
+noiseless, and the rise has two parts (bench noise, tt, extracted OTA,
+scratch variants). Below about 300 Hz the 100 Mohm paths from the summing
+nodes to VCMI cut the signal's gain through Cin, so the input-referred
+density rises by the bench's own high-pass. With 1 Gohm in their place
+the density at 1 Hz fell from 338 to 145 uV/rtHz and above 10 Hz by under
+25 %. From there up to a few kHz a white current into the summing nodes
+rises as 1/f^2. It is not the RS switches (removed, no change) and its
+source is not isolated further; the input pair's gate current is the
+likeliest. Chopping moves both parts, like the pair's 1/f noise, to the
+chopper frequency. The curve now marks the bench's band and draws the
+fit of white plus 1/f noise over 300 Hz to 300 kHz, whose crossing is the
+held OTA's 1/f corner, about 14 kHz at tt, well below the 100 kHz
+chopper.
 
 4. Sequencer
 ============
