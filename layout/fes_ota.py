@@ -95,7 +95,8 @@ COLUMNS = {"CMS": [0], "INP": [-1], "INN": [1], "D1P": [-2], "D1N": [2], "G2P": 
            "TAIL": [-7], "ETAIL": [7], "LOADA": [-8], "LOADB": [8], "VCMO": [-9], "VTOP": [9],
            "PD": [-10], "VDD": [-11, 11], "VSS": [-12, 12], "SENP": [-14], "SENN": [14],
            "ZP": [-16], "ZN": [16], "OUTP": [-20], "OUTN": [20],
-           "CRP": [-13], "CRN": [13], "S4P": [-15], "S4N": [15], "TAIL4": [-17, 17], "VBP": [-18, 18]}
+           "CRP": [-13], "CRN": [13], "S4P": [-15], "S4N": [15], "TAIL4": [-17, 17], "VBP": [-18, 18],
+           "VBN": [-19, 19]}
 
 
 def extend(strap, x):
@@ -286,7 +287,12 @@ m3_p = [nmos(M3_W / M3_PIECES, M3_L, 1, "G2P", "VSS", "OUTP") for _ in range(M3_
 m3_n = [nmos(M3_W / M3_PIECES, M3_L, 1, "G2N", "VSS", "OUTN") for _ in range(M3_PIECES // 2)]
 cascode_p = nmos(8.0, 2.0, 4, "LOADA", "SLP", "D1P")
 cascode_n = nmos(8.0, 2.0, 4, "LOADA", "SLN", "D1N")
-second = mirrored([cascode_p, cascode_n, cascode_n, cascode_p] + m3_p + m3_n)
+
+# Gm4 sinks, flanking XM3
+sink_p = nmos(2.0, 8.0, 1, "VBN", "VSS", "SLP")
+sink_n = nmos(2.0, 8.0, 1, "VBN", "VSS", "SLN")
+cascodes = [cascode_p, cascode_n, cascode_n, cascode_p]
+second = cascodes + [sink_p] + mirrored(m3_p + m3_n) + [sink_n] + cascodes[::-1]
 
 error_cms = nmos(2.0, 1.0, 1, "CMS", "ESS", "EDUM")
 error_ref = nmos(2.0, 1.0, 1, "VCMO", "ESR", "EMIR")
