@@ -57,6 +57,10 @@ ratest atest 0 1meg
 .option itl1=1000
 
 .control
+* At ff_hot the first operating point falls back to a transient one.
+* This op only seeds the solution, and the operating point of each
+* noise analysis below then converges in DC from it.
+op
 noise v(outp,outn) vsig lin 9 100k 900k
 setplot noise1
 let s = inoise_spectrum^2

@@ -427,12 +427,16 @@ In the sign-off run of commit ccad90f the operating points of the noise
 deck and the stab deck at ff_hot, and of the ota_offset deck at ss_cold,
 converged only by ngspice's transient fallback after gmin and source
 stepping failed. Their .noise and .ac figures rest on that point. The
-three decks, and the new rrl_stab deck, now allow 1000 Newton iterations
-(``.option itl1=1000``), and each converges in DC through gmin stepping at
-every corner (the runs of ``signoff sim`` at the four corners logged no
-transient operating point). On the stab deck at ff_hot the margins moved
-by 0.15 degrees (88.2 to 88.4 differential, 56.3 to 56.2 common mode,
-extracted OTA, before the loop was added).
+held AC decks (noise, stab, ota_offset and the new rrl_stab) now allow
+1000 Newton iterations (``.option itl1=1000``). That was enough for the
+stab deck at ff_hot, whose margins moved by 0.15 degrees (88.2 to 88.4
+differential, 56.3 to 56.2 common mode, extracted OTA, before the loop was
+added). The noise deck at ff_hot still fell back in its first .noise, so
+it now starts with a plain ``op``, from which both .noise analyses
+converge in DC by gmin stepping. The white level at ff_hot then reads
+21.19 nV/rtHz against 21.67 on the fallback's point (bench noise,
+extracted OTA, the loop in place), so the fallback's point was not the
+DC one.
 
 3.15 Low end of the held noise density
 --------------------------------------
