@@ -509,6 +509,47 @@ without ``.option klu`` ran through in 25 minutes and read 39.84 dB and
 window). The generator of that deck (flow/gate_window.py) now drops the
 KLU option. Why KLU failed there is not isolated.
 
+4.4 Test sequence at power-up with PD low
+------------------------------------------
+
+Every flop of fes_ctrl, the synchroniser's included, can power up at any
+value, and only PD resets it. With PD and TSTB low from power-up, the
+flops can come up in normal mode with the synchroniser holding 01, the
+last sample low and the normal-mode tag set, and a whole test sequence
+then runs with TSTB never high (reproduced in Icarus, RTL of commit
+ccad90f). The README had said that such a sequencer stays in normal mode
+until a strobe arrives. It now says that with PD low at power-up one test
+sequence may run, and that only PD high during the VDD ramp is
+guaranteed. The state bench sets every pattern of the synchroniser, the
+last sample, the normal-mode tag and RRLEN with every state and count
+(8,192 cases): 124 of the 2,048 patterns with PD low start a sequence,
+and none starts two.
+
+4.5 RRLEN and a strobe at the start of normal mode
+--------------------------------------------------
+
+RRLEN rises on the second CLK edge after a wake reset ends. A strobe first
+sampled high on the edge after the one that begins normal mode starts
+SHORT one edge after RRLEN would rise, so the register looks one edge ahead
+and RRLEN stays low. A strobe first sampled high on the edge on which RRLEN
+rises cannot be seen there through the synchroniser, so RRLEN is high for
+two periods before SHORT. Removing those two periods as well would need
+the raw, unsynchronised TSTB. The first reference model of the logic bench
+counted every strobe of the window around the start of normal mode as
+ignored once RRLEN separated the two candidate runs one edge before BUSY
+did. It now counts a candidate in a sequence or with a start pending as
+started, and the window figures read 11 started and 12 ignored of 37, as
+before RRLEN.
+
+4.6 Planted logic fault after RRLEN
+-----------------------------------
+
+The level-trigger patch of the sequencer still applied after RRLEN was
+added, but only with fuzz and an offset, and ``git apply --check`` refused
+it. It was made again against the new RTL, with a level trigger in both the
+edge detect and RRLEN's look-ahead, and the logic bench reads 17,650
+failures under it.
+
 5. Range crossings
 ==================
 
@@ -642,6 +683,86 @@ now covers each PMOS row), M2.d and M4.d at single vias (the via pads are
 now 0.4 um), M1.b at the ring corners (Metal1 runs along the side strips)
 and Pin.f_M3 (the pin boxes are smaller).
 
+7.5 Repairs of the drawn core
+-----------------------------
+
+A review of the layout script measured the straps and drops of the GDS it
+built, and the script was mended as listed below. It now prints each
+pair's strap and drop lengths. The figures of the table come from the
+script's print and from the extraction of ``signoff run
+signoff/fes_ota.toml`` before the repairs (commit ccad90f) and after them
+(with Gm4, before its sinks).
+
+- The second-stage row put the XM3P pieces at both ends and XM3N in the
+  middle. The M3 pieces now sit in the middle and each pair's straps span
+  the union of both partners' extents, so they match by construction.
+- The straps of a pair sat at equal distances from the band's middle, but
+  the P net was always nearest the devices, so its drops were shorter and
+  the N drops crossed the P straps. The order is reversed in alternate
+  rows, the resistor band is ordered the same way with ZP/ZN, SENP/SENN and
+  Gm4's S4P/S4N as pairs, and the resistor array is centred.
+- P1B ran 0.4 um from VBP for 82.6 um in the PMOS gate band, so each edge
+  kicked the tail and source bias. P1B and P2B now sit at the band's outer
+  edge behind a VDD strap, and P1 and P2 sit behind a VSS strap in the
+  CMFB row.
+- Row 1's INN strap ran 213.6 um beside row 2's D1P strap at 1.4 um, with
+  no such neighbour on INP. Row 2's band now has VDD nearest row 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Before
+     - After
+   * - G2P, G2N strap in the second-stage row
+     - 111.2, 9.3 um
+     - 27.8, 27.8 um
+   * - OUTP, OUTN strap in that row
+     - 111.2, 20.4 um
+     - 40.0, 40.0 um
+   * - D1P, D1N drops, all bands
+     - 419.2, 462.4 um
+     - 388.8, 390.4 um
+   * - G2P, G2N drops, all bands
+     - 11.0, 69.4 um
+     - 13.5, 68.7 um
+   * - OUTP, OUTN drops, all bands
+     - 15.2, 52.0 um
+     - 21.6, 45.6 um
+   * - OUTP, OUTN extracted wiring capacitance
+     - 89.6, 74.5 fF
+     - 93.8, 91.6 fF
+   * - G2P, G2N extracted wiring capacitance
+     - 58.2, 47.6 fF
+     - 81.9, 83.2 fF
+   * - P1B to VBP coupling
+     - 10.1 fF
+     - 0.02 fF
+   * - D1P to INN, D1N to INP coupling
+     - 29.3, 23.3 fF
+     - 22.9, 22.9 fF
+
+The outputs now differ by 2.2 fF in place of 15.1 fF. The straps of every
+pair match, but the drop totals of G2, OUTP and OUTN and of the CMFB's
+ESS and ESR stay unequal. They come from the CMFB and PMOS rows and the
+resistor band, which stay unflipped under strict alternation. The union
+straps add about 25 fF to each G2 node.
+
+7.6 Gm4 in the pair's well
+--------------------------
+
+Gm4 is drawn as a third row inside the input pair's ring and well, its
+fingers those of the pair, common-centroid with dummies on the axis, and
+its degeneration beside the middle of the resistor array, which keeps the
+rppd out of the n-well. The first DRC run with the third row failed LU.a
+(86 markers), because the middle of the pair rows lay more than 20 um
+from an n-tap. An n-tap strip between pair row 2 and the Gm4 row fixed
+it. The strip first crossed the ring's side taps (Cnt.b), and the side
+taps now start and end 0.3 um inside the ring's horizontal taps. The
+sinks of note 2.8 sit in the cascode row, mirrored about the axis,
+beside the cascodes whose sources they serve. The core is 79,124 um2.
+
 8. Model
 ========
 
@@ -683,3 +804,109 @@ where the swing edge lies at +/-0.57 V to +/-0.63 V differential across
 ten samples and the worst sample leaves 64 mV between full scale plus the
 model's ripple peak and the edge (model bench, sign-off run of commit
 a257d60).
+
+8.3 Integrator offset read in a second state
+--------------------------------------------
+
+The model takes Gm3's offset Vos3 of each sample from a block run of
+fes_rrl. The first version was an operating point with 10 Mohm across
+each Cint, and in sample 1 at ss_hot it settled with CRP and CRN at
+1.03 V. That read 1.33 mV of offset, left Gm4 off in the next deck and the
+loop's time constant at 157 periods (model bench, two samples at ss_hot).
+A transient of the same sample from the reset held the common mode at
+0.363 V. The deck is now a transient from the reset with 1 Mohm across
+each Cint, read 12 us after RRLEN rises, and the bench fails when the
+integrator's common mode lies outside 0.15 V to 0.50 V.
+
+9. Ripple-reduction loop
+========================
+
+fes_rrl senses the output through four 46 fF units of Cs a side,
+demodulates with CHr on the chopper phases and integrates on 0.85 pF of
+Cint, so Cs/Cint is 0.22. With gm4/gm1 of 1/70 and the main loop's ripple
+factor of 64 to 84, the loop's time constant is 0.8 to 1.0 chopper
+periods (model bench, nominal runs). The plan's Cs/Cint of 0.05 would
+give about 4.7 periods, against its own limit of 1.3.
+
+9.1 Integrator leak through a one-stage Gm3
+-------------------------------------------
+
+The first Gm3 was one stage with a resistive common-mode sense, and its
+gain was 17. The rate bench read 0.82 of the design rate at tt (bench
+rrl_loop, schematic). CHr swaps each Cs between the integrator's inputs,
+which sit Vo/A3 apart, so every edge leaks 2 (Cs/Cint)/A3 of the output.
+In the whole loop that leaves a ripple floor of CRP-CRN over A3, about
+12 mV at full correction. Gm3 is now two stages with a gain of several
+thousand, and the rate reads 0.98 to 0.99 of its design value at every
+corner.
+
+9.2 Reset level and start-up of the integrator
+----------------------------------------------
+
+Gm3's inputs tied to REF in reset let the output common mode reach the
+CMFB's own reference through Cint, and the common mode rang between
+0.16 V and 0.38 V for tens of us after the bias start (bench rrl_loop, tt,
+schematic). Inputs shorted to the outputs allowed a second operating
+point at ss_cold with the outputs high and the pair's tail starved. The
+reset now ties the inputs to VBN and shorts CRP to CRN. At the fall of PD
+the bias and REF are still near zero (REF read 8 mV 12 us after the fall
+at ss_cold), so a latch holds the reset until RRLEN first rises, and RRLEN
+low after that holds the integrator as planned.
+
+9.3 Integrator CMFB margin
+--------------------------
+
+The first CMFB, with 2 Mohm sense strings and 96 fF feedforward, read
+40 degrees at tt (bench rrl_stab, schematic). Feedforward of 0.3 pF and a
+Miller capacitor of 1.2 pF, which also sets the CM crossover near
+150 kHz, give 55 to 64 degrees over the corners.
+
+9.4 Integrator offset above its budget
+--------------------------------------
+
+Gm3's offset read a sigma of about 1 mV with 100 um2 input devices and
+small loads on the CMFB gate (four samples, tt). The kit's NMOS mismatch
+coefficient is 3.9 mV um against 2.2 for the PMOS, so the loads counted
+most. The CMFB now trims the tail, where mismatch is common mode, the
+loads are fixed, long and degenerated, and the pair is 300 um2: a sigma of
+0.275 mV over ten samples at tt (3 sigma 0.83 mV against the 0.7 mV
+budget, bench rrl_offset). The model's block run of the same offset reads
+0.56 mV to 0.84 mV in four samples at tt and ss_hot. Since the loop settles
+where the ripple's square-wave part balances Vos3, this is the floor of
+the ripple at rest, which the ripple rows hold to 2 mV.
+
+9.5 Ripple at full scale
+------------------------
+
+At full scale the ripple peak about the period average reads 49.5 mV at
+tt (bench gain, extracted OTA, the loop in place) against the 2 mV of its
+row, while its square-wave part, the ripple the loop removes, reads
+0.09 mV. The peak is a glitch of about 50 mV in the first 0.3 us after
+each chopper edge. CHfb moves Cfb's bottom plate from one output to the
+other, and Cfb times twice the output (100 fC at full scale) is shared with
+the 2 pF load, Cfb/(Cfb + CL) times 2 Vout, about 48 mV differential,
+before the output stage restores it. The glitch has the same sign at both
+edges of a period, and a loop that demodulates on the chopper phases
+cannot reach it. Three attempts were recorded:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Attempt (bench gain, tt, extracted OTA)
+     - ripple_fs_mv
+     - gain_db
+   * - No loop (commit ccad90f)
+     - 52.7
+     - 39.877
+   * - No loop, 320 kohm of rppd in series with each Cfb, so that the
+       feedback charge moves with the input plates' 40 ns recharge
+     - 52.9
+     - 40.025
+   * - The loop in place
+     - 49.5
+     - 39.916
+
+The series resistor removed the 1.3 % gain loss of note 2.5 but not the
+glitch, and was not kept. The row stays on the pending list with its best
+figure.
