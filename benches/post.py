@@ -40,11 +40,16 @@ def ripple_figures(time, outd, end, period, suffix):
     offset leaves and what the ripple-reduction loop removes.
     """
     peak = fesmeas.ripple_peak(time, outd, end, period)
+    print_figure(f"ripple{suffix}_mv", peak * 1e3)
+    print_figure(f"ripple_square{suffix}_mv", square_ripple(time, outd, end, period) * 1e3)
+    return peak
+
+
+def square_ripple(time, outd, end, period):
+    """Half the difference of the two half-period averages."""
     first = fesmeas.window_average(time, outd, end - period, end - period / 2)
     second = fesmeas.window_average(time, outd, end - period / 2, end)
-    print_figure(f"ripple{suffix}_mv", peak * 1e3)
-    print_figure(f"ripple_square{suffix}_mv", abs(first - second) / 2 * 1e3)
-    return peak
+    return abs(first - second) / 2
 
 
 def segment(time, values, start, stop):
@@ -163,8 +168,13 @@ def offset(folder):
     early_end = time[-1] - CONVERGENCE_READS * period
     if early_end < enable + 2 * period:
         raise MeasurementError(f"RRLEN rises at {enable:g}, too late for the early ripple read")
-    early = ripple_figures(time, wave["outd"], early_end, period, "_early")
-    late = ripple_figures(time, wave["outd"], time[-1], period, "_rest")
+    ripple_figures(time, wave["outd"], early_end, period, "_early")
+    ripple_figures(time, wave["outd"], time[-1], period, "_rest")
+    # The loop acts on the square-wave part. The glitch at each edge has
+    # one sign at both edges of a period, so no loop on the chopper phases
+    # can reach it, and it would hold the ratio near 1 in a settled loop.
+    early = square_ripple(time, wave["outd"], early_end, period)
+    late = square_ripple(time, wave["outd"], time[-1], period)
 
     print_figure("vos_uv", vos * 1e6)
     print_figure("rrlen_us", (enable - params["t_rel"]) * 1e6)

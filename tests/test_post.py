@@ -112,6 +112,7 @@ def test_offset_of_known_waveform(tmp_path, capsys):
     assert result["rrlen_us"] == pytest.approx(40.0, abs=0.01)
     assert result["ripple_early_mv"] == pytest.approx(0.5, abs=0.01)
     assert result["ripple_rest_mv"] == pytest.approx(0.5, abs=0.01)
+    assert result["ripple_square_rest_mv"] == pytest.approx(0.5, abs=0.01)
     assert result["convergence"] == pytest.approx(0.5 / 1.25, abs=0.01)
 
 
@@ -121,6 +122,24 @@ def test_offset_growing_ripple_fails_convergence(tmp_path, capsys):
     assert result["ripple_early_mv"] == pytest.approx(3.0, abs=0.01)
     assert result["ripple_rest_mv"] == pytest.approx(6.0, abs=0.01)
     assert result["convergence"] > 1
+
+
+def test_offset_convergence_ignores_edge_glitch(tmp_path, capsys):
+    # a settled square wave of 0.2 mV under a 3 mV glitch after each edge
+    def ripple(time):
+        return 0.2e-3 + 0.0 * time
+
+    time = np.linspace(0, 120e-6, 24001)
+    glitch = np.where((time % (PERIOD / 2)) < 0.2e-6, 3e-3, 0.0)
+    outd = -3.0e-3 + chopped(time, ripple(time)) + glitch
+    rrlen = np.where(time > 60e-6, VDD, 0.0)
+    write_run(tmp_path, time, [outd, 0.55 + outd / 2, 0.55 - outd / 2, rrlen],
+              {"t_rel": 20e-6, "t_period": PERIOD, "vdd_bench": VDD})
+    assert post.main(["post.py", "offset", str(tmp_path)]) == 0
+    result = figures(capsys)
+    assert result["ripple_rest_mv"] > 2.5
+    assert result["ripple_square_rest_mv"] == pytest.approx(0.2, abs=0.01)
+    assert result["convergence"] == pytest.approx(0.2 / 1.1, abs=0.01)
 
 
 def test_offset_without_rrlen_rise_fails(tmp_path):
