@@ -457,6 +457,19 @@ fit of white plus 1/f noise over 300 Hz to 300 kHz, whose crossing is the
 held OTA's 1/f corner, about 14 kHz at tt, well below the 100 kHz
 chopper.
 
+3.16 Power-down operating point in the mismatch samples
+-------------------------------------------------------
+
+At reltol 1e-3 two of ten samples at ss_cold stopped in their first
+operating point, the power-down state at t = 0, with "Transient op failed,
+timestep too small" (benches offset, gain and wake_release, samples 1 and
+9, extracted OTA). Most samples at ss_cold reach that point only through
+ngspice's transient fallback, at either tolerance. More Newton
+iterations and a seeding op did not help. The whole-IP decks now set the
+fallback's step to 10 ns over 20 us (``optran 1 1 1 10n 20u 0``), and all
+nine samples tried ran. The figures are read after the release, well past
+that point.
+
 4. Sequencer
 ============
 
@@ -887,7 +900,8 @@ other, and Cfb times twice the output (100 fC at full scale) is shared with
 the 2 pF load, Cfb/(Cfb + CL) times 2 Vout, about 48 mV differential,
 before the output stage restores it. The glitch has the same sign at both
 edges of a period, and a loop that demodulates on the chopper phases
-cannot reach it. Three attempts were recorded:
+cannot reach it. The run without the loop and three attempts are listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -906,7 +920,48 @@ cannot reach it. Three attempts were recorded:
    * - The loop in place
      - 49.5
      - 39.916
+   * - The loop with the series resistor of the second attempt (tt,
+       ss_cold)
+     - 50.0, 47.1
+     - 40.031, 40.002
 
 The series resistor removed the 1.3 % gain loss of note 2.5 but not the
-glitch, and was not kept. The row stays on the pending list with its best
-figure.
+glitch. With the loop it also held the wake-up of five of twenty samples
+past 50 us (bench wake_release, tt and ss_cold) and stopped two gain runs
+on a short time step, so it was not kept. The row stays on the pending
+list with its best figure.
+
+9.6 Ripple at rest
+------------------
+
+The ripple peak at rest reads 0.49 mV to 2.9 mV over the samples, while
+its square-wave part reads at most 0.21 mV (bench offset, extracted OTA).
+In the samples over 2 mV the peak is a glitch of 2 mV to 2.8 mV in the
+first 0.3 us after each chopper edge, of one sign at both edges, so a
+loop that demodulates on the chopper phases cannot reach it. Its source
+is not isolated. It varies from sample to sample, which points at the
+mismatch of the charge that the chopper switches inject. Three attempts were recorded in the row's
+out_of_reach list: the first loop (12 of 40 samples over 2 mV, schematic
+OTA), the loop with Gm4's sinks and the plates held on VBN (7 of 40,
+extracted OTA) and the loop with its output filter (2 of 10 at tt). The
+row stays on the pending list with its best figure. The convergence row
+reads the square-wave part, since the glitch holds the peak's ratio near
+1 in a settled loop.
+
+9.7 Wake-up held by the loop's release
+--------------------------------------
+
+With the loop running, the wake-up after the longer reset read 42 us to
+51 us over ten samples at ss_cold, against 40.6 us to 42.4 us with RRLEN
+held low (bench wake_release, extracted OTA, six samples each). The
+chopper-edge step of note 2.5 passes Cs at every edge, so CRP-CRN carried
+about 4 mV at the chopper frequency in step with the phases. Gm4 puts it
+on D1 ahead of CHmid, which turns its in-phase part into a DC shift of
+about 1 % at full scale. The shift appears when RRLEN rises, 40 us after
+the release, and the one-period average took another 10 us to come
+within 1 % of its new final value. A larger Cint (1.3 times) gave 42.2 us
+to 50.4 us. A filter of 1 Mohm a side into 2.5 pF across the outputs of
+fes_rrl, a pole at 32 kHz against a loop crossover near 16 kHz, gives
+41.0 us to 43.0 us for the same samples, with the rate at 0.95 of its
+design value and the integrator's CM margin at 58.3 degrees (tt).
+
