@@ -68,7 +68,7 @@ def plot_wake(spec, out):
 
     keep = (time >= release - period) & (time <= stop)
     shown = (grid <= stop)
-    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    figure, (axes, lower) = plt.subplots(2, 1, figsize=(FIGURE_SIZE[0], 2 * FIGURE_SIZE[1]))
     axes.plot((time[keep] - release) * 1e6, wave["outd"][keep], lw=0.5, color="0.65",
               label="OUTP - OUTN")
     axes.plot((grid[shown] - release) * 1e6, average[shown], lw=1.4, color="C0",
@@ -82,10 +82,37 @@ def plot_wake(spec, out):
     axes.set_title(f"Wake-up, 5 mV input, {slowest}, longer reset", fontsize=9)
     axes.legend(fontsize=7, loc="lower right")
     axes.grid(alpha=0.3)
+    plot_ripple_decay(spec, lower)
     figure.tight_layout()
     figure.savefig(out / "wake_up.png", dpi=DPI)
     plt.close(figure)
     return slowest, slowest_time
+
+
+def plot_ripple_decay(spec, axes):
+    """Output about its final level in the wake_release sample that wakes
+    slowest at ss_cold, with RRLEN's rise two periods after the reset."""
+    runs = sorted((spec / "wake_release").glob("ss_cold_sample_*"))
+    if not runs:
+        raise MeasurementError("no wake_release samples at ss_cold")
+    folder = max(runs, key=lambda run: need(figures(run / "post.log"), "t_wake_us",
+                                            run / "post.log"))
+    params = fesmeas.read_params(folder / "params.txt", ["t_rel", "t_period", "vdd_bench"])
+    time, wave = fesmeas.read_wrdata(folder / "wave.dat", ["outd", "rst", "outp", "outn"])
+    release, period = params["t_rel"], params["t_period"]
+    reset_end = time[(time > release) & (wave["rst"] < params["vdd_bench"] / 2)][0]
+    final = fesmeas.period_average(time, wave["outd"], time[-1], period)
+    keep = time >= release
+    axes.plot((time[keep] - release) * 1e6, (wave["outd"][keep] - final) * 1e3, lw=0.5, color="C0")
+    axes.axvline((reset_end + 2 * period - release) * 1e6, lw=0.8, color="C1", label="RRLEN rises")
+    axes.axvline(50, lw=0.8, ls=":", color="k")
+    axes.set_ylim(-40, 40)
+    axes.set_xlabel("time after PD falls (us)")
+    axes.set_ylabel("output less final (mV)")
+    name = folder.name.replace("_", " ")
+    axes.set_title(f"Output about its final level, {name}, slowest wake-up", fontsize=9)
+    axes.legend(fontsize=7, loc="lower right")
+    axes.grid(alpha=0.3)
 
 
 # ----------------------------------------------------------------------
@@ -158,7 +185,8 @@ def plot_offset(spec, out):
     """
     figure, (left, right) = plt.subplots(1, 2, figsize=(7.0, 3.2))
     for index, corner in enumerate(CORNERS):
-        transistors = sample_figures(spec / "offset", corner, ["vos_uv", "ripple_rest_mv"])
+        transistors = sample_figures(spec / "offset", corner,
+                                     ["vos_uv", "ripple_rest_mv", "ripple_square_rest_mv"])
         if len(transistors["vos_uv"]) == 0:
             raise MeasurementError(f"no offset samples at {corner}")
         rank = np.arange(1, len(transistors["vos_uv"]) + 1)
@@ -166,6 +194,8 @@ def plot_offset(spec, out):
                   color=f"C{index}", label=corner)
         right.semilogy(rank, np.sort(transistors["ripple_rest_mv"]), "o-", ms=3, lw=0.8,
                        color=f"C{index}", label=f"{corner}")
+        right.semilogy(rank, np.sort(transistors["ripple_square_rest_mv"]), ".:", ms=4, lw=0.6,
+                       color=f"C{index}")
         model_folder = spec / "model"
         if model_folder.exists():
             model = sample_figures(model_folder, corner, ["ripple_peak_v", "ripple_read_mv"])
@@ -182,7 +212,7 @@ def plot_offset(spec, out):
     right.axhline(2, lw=0.8, color="k")
     right.set_xlabel("sample, sorted")
     right.set_ylabel("output ripple peak (mV)")
-    right.set_title("o transistors after the loop, x model after, + model before", fontsize=7)
+    right.set_title("o peak, . square part, x model after loop, + before", fontsize=7)
     for axes in (left, right):
         axes.grid(alpha=0.3, which="both")
         axes.legend(fontsize=6)
