@@ -1,7 +1,8 @@
 * ----------------------------------------------------------------------
 * offset_run.inc   balanced-bridge run shared by the offset decks
 * ----------------------------------------------------------------------
-* A deck that includes this sets vin_oc, duty, t_rel and t_stop.
+* A deck that includes this sets vin_oc, duty, t_rel, t_stop and its
+* solver options.
 
 .include benches/feschop_bench.inc
 
@@ -17,9 +18,7 @@ vtsel tsel_src 0 0
 * KLU solves the extracted netlist in about 60 % of the time of the
 * default solver. Reads are whole-period averages, so the step may grow
 * to 200 ns between edges (offset moved under 0.02 uV at tt and ss_cold).
-* A reltol of 1e-3 moves no figure of this deck by a tenth of its margin
-* (design notes, section 3.13) and saves about 40 % of the run.
-.option klu reltol=1e-3
+* The including deck sets the solver options.
 .tran 10n {t_stop} 0 200n
 
 .control
