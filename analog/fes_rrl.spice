@@ -258,15 +258,10 @@ CWRF  REF   VSS 5f
 * that into a DC shift of about 1 % at full scale, which appeared when
 * RRLEN rose and held the wake-up past 50 us. 1 Mohm a side into 2.5 pF
 * across the outputs puts a 32 kHz pole there, against a loop crossover
-* near 16 kHz.
-XRFP1 CRP  RFP1 VSS rppd w=0.5u l=480u
-XRFP2 RFP1 RFP2 VSS rppd w=0.5u l=480u
-XRFP3 RFP2 RFP3 VSS rppd w=0.5u l=480u
-XRFP4 RFP3 CRPO VSS rppd w=0.5u l=480u
-XRFN1 CRN  RFN1 VSS rppd w=0.5u l=480u
-XRFN2 RFN1 RFN2 VSS rppd w=0.5u l=480u
-XRFN3 RFN2 RFN3 VSS rppd w=0.5u l=480u
-XRFN4 RFN3 CRNO VSS rppd w=0.5u l=480u
+* near 16 kHz. Each resistor is one device: a string of four stopped
+* some runs on a short time step at a CLK edge.
+XRFP  CRP CRPO VSS rppd w=0.5u l=1920u
+XRFN  CRN CRNO VSS rppd w=0.5u l=1920u
 XCFO  CRPO CRNO cap_cmim w=41u l=41u
 
 .ends fes_rrl

@@ -7,8 +7,8 @@ feschop residual offset bench
 .param duty   = 0.5
 .param t_rel  = {2*tclk + 1n}
 .param t_stop = {12*tclk}
-* At reltol 1e-3 one sample at ss_cold stopped on a short time step at a
-* CLK edge (design notes, section 3.16), so this deck keeps 1e-4.
+* This deck keeps reltol 1e-4, with which every sample ran (design
+* notes, section 3.16).
 .option klu
 .include benches/offset_run.inc
 .end

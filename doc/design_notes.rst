@@ -370,8 +370,9 @@ The ripple-reduction loop lengthened every whole-IP transient by about a
 fifth (gain deck at tt, extracted OTA, 145 s before and 175 s with the
 loop, one run alone), which would have taken the whole run past its
 200 CPU-minute budget. The decks that read whole-period averages or the
-wake-up (offset, offset_duty, gain, power, window, wake and wake_release)
-now solve at reltol 1e-3 in place of the configuration's 1e-4. The table
+wake-up (offset_duty, gain, power, window, wake and wake_release) now
+solve at reltol 1e-3 in place of the configuration's 1e-4. The offset
+deck went back to 1e-4 (note 3.16). The table
 below gives each deck's figures at both tolerances (``signoff sim`` on one
 corner, extracted OTA, the loop in place).
 
@@ -418,7 +419,8 @@ corner, extracted OTA, the loop in place).
 
 Every figure moved by less than a tenth of its margin except the test
 gain's delta_db, which moved by 0.034 dB against a tenth of 0.033 dB, so
-the test-gain deck keeps 1e-4.
+the test-gain deck keeps 1e-4. The offset_duty deck shares the offset
+deck's run file, and its figures are those of the offset rows at tt.
 
 3.14 Held AC decks fell back to a transient operating point
 -----------------------------------------------------------
@@ -436,7 +438,9 @@ it now starts with a plain ``op``, from which both .noise analyses
 converge in DC by gmin stepping. The white level at ff_hot then reads
 21.19 nV/rtHz against 21.67 on the fallback's point (bench noise,
 extracted OTA, the loop in place), so the fallback's point was not the
-DC one.
+DC one. The ota_offset deck still falls back in three samples at ff_hot
+(3, 5 and 9 of the sign-off run), and a second op seeded by the first
+fell back as well. It stays on the pending list.
 
 3.15 Low end of the held noise density
 --------------------------------------
@@ -457,8 +461,8 @@ fit of white plus 1/f noise over 300 Hz to 300 kHz, whose crossing is the
 held OTA's 1/f corner, about 14 kHz at tt, well below the 100 kHz
 chopper.
 
-3.16 Power-down operating point in the mismatch samples
--------------------------------------------------------
+3.16 Short time steps in the mismatch samples
+---------------------------------------------
 
 At reltol 1e-3 two of ten samples at ss_cold stopped in their first
 operating point, the power-down state at t = 0, with "Transient op failed,
@@ -469,6 +473,15 @@ iterations and a seeding op did not help. The whole-IP decks now set the
 fallback's step to 10 ns over 20 us (``optran 1 1 1 10n 20u 0``), and all
 nine samples tried ran. The figures are read after the release, well past
 that point.
+
+After the loop's output filter was added, sample 8 at ss_cold of the
+offset deck stopped at the CLK edge at 70 us with "Timestep too small"
+(sign-off run, extracted OTA), at reltol 1e-3 and 5e-4 alike, with 50
+Newton iterations a step, and at reltol 1e-4 in sample 1 at tt. Each of
+the filter's resistors was a string of four rppd devices, and with one
+device a side the failing sample at tt ran (two variants, offset deck,
+two samples at tt). The offset deck went back to reltol 1e-4 and the
+default transient fallback, with which nine samples at ss_cold ran.
 
 4. Sequencer
 ============

@@ -370,3 +370,161 @@ sequencer's flow and the datasheet. Figures come from the run of section 1
      - ``make flow-window``, tt, extracted OTA with the gate netlist on
        the kit's cell SPICE, outside CI: 39.84 dB in the second window,
        2.62 uW over the window.
+
+6. Review of the ripple-reduction loop and the second gain range
+================================================================
+
+A reviewer read the plan of the ripple-reduction loop and the second gain
+range by hand calculation, and each finding changed the plan as its fix
+says. The loop is built in this step, so the rows below on the 40 dB
+range name the runs that cover them. Figures come from the sign-off run
+of section 7 on the extracted OTA unless another run is named, and the
+28 dB range is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Bench, corner and figure
+   * - DR-16
+     - serious
+     - CHr moves 2 Cs Vos3 onto Cint at every edge, so the ripple settles
+       at Gm3's offset Vos3, and 2 um2 input devices miss a 2 mV row in
+       four samples of ten.
+     - Gm3's input devices of 300 um2, its CMFB on the tail and fixed,
+       degenerated loads (design note 9.4). CHr is built of matched
+       transmission gates.
+     - rrl_offset, tt, ten samples, schematic: sigma 0.275 mV, 3 sigma
+       0.83 mV against the 0.7 mV budget. offset, every sample: the
+       square-wave part of the ripple at rest at most @SQREST@ mV. The
+       peak, held by a glitch at each edge, is the pending row
+       ripple_rest (design note 9.6).
+   * - DR-17
+     - serious
+     - With Cs fixed the loop's time constant follows g/beta, and at 40 dB
+       two periods still leave 3.4 mV.
+     - Cs/Cint of 0.22 for at most 1.3 periods; Cs is four units a side,
+       so the next step can switch it with the range.
+     - model, every corner: tau_rrl 0.88 (ff_hot) to 1.28 periods
+       (ss_hot). rrl_loop, every corner: rate 0.93 to 0.96 of
+       4 Cs/Cint (row rrl_rate, 0.7 to 1.3).
+   * - DR-18
+     - serious
+     - The output step at release passes Cs and puts 30 mV to 49 mV on
+       CRP-CRN if the integrator runs.
+     - RRLEN from fes_ctrl rises two periods after each wake reset; the
+       integrator holds with its plates on VBN until then. Ripple rows in
+       the gain deck's last periods as well as the offset deck.
+     - logic: 1,781 RRLEN rises checked against the reference model, 0
+       failures. gain, every corner: CRP-CRN within @CRD@ mV of zero at
+       the reads of a nominal run. ripple_fs: pending (design note 9.5).
+   * - DR-19
+     - serious
+     - Gm3's CMFB is a loop of its own, and nothing showed its margin or
+       the loop's convergence.
+     - rrl_stab with a probe in the integrator's CMFB loop, CHr held; row
+       convergence on the square-wave ripple 3 and 6 periods after RRLEN.
+     - rrl_stab, every corner: 53.2 (ff_hot) to 62.5 degrees (row
+       rrl_stab_cm). offset, every sample: convergence at most
+       @CONV@ (row convergence, 1 at most).
+   * - DR-20
+     - serious
+     - The loop lengthens every whole-IP transient and the budget of
+       200 CPU-minutes had 25 left.
+     - One deck timed at tt first (gain: 145 s to 175 s). The decks that
+       read averages or the wake-up solve at reltol 1e-3 where their
+       figures moved by under a tenth of their margin (design note 3.13).
+     - the whole ``.ci/run``: @CPU@ CPU-minutes (README, section 4).
+
+7. Cases of the ripple-reduction step
+=====================================
+
+The cases below were found or closed in the step that added the
+ripple-reduction loop. Figures come from ``signoff run`` of both
+configurations on commit @COMMIT@ (extracted OTA) unless another run is
+named; design notes give the scratch runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Case
+     - Fix
+     - Bench, corner and figure
+   * - Loop's sign reversed
+     - Planted fault rrl_phase: CHr's phases exchanged.
+     - faults check: rrl_rate reads about -0.95 at every corner, caught.
+   * - Planted faults after this step's changes
+     - cmfb_gain and pair_finger made again on the new layout script,
+       strobe_level on the new RTL; cfb_two_units applies unchanged.
+     - faults check: five of five caught (fes_ota.toml one, feschop.toml
+       four).
+   * - CM margin lost to the loop's sense plates
+     - Plates held on VBN in place of the CMFB's reference (design note
+       2.9).
+     - stab, ff_hot: 41.6 degrees with the plates on REF, 48.4 degrees
+       now (row stability_cm, 45 at least).
+   * - Swing lost to Gm4's tail current
+     - Sinks of I0/2 at the loads' cascode sources (design note 2.8).
+     - model, every sample: swing margin at least 21 mV (ss_hot, row
+       model_ripple_swing), where it read -64 mV in two samples before.
+   * - Wake-up held by the loop's release
+     - Output filter of fes_rrl (design note 9.7).
+     - wake_release, ss_cold, ten samples: 41.0 to 43.0 us (row
+       wake_mismatch), from 42 to 51 us.
+   * - Second-stage straps of the drawn OTA
+     - M3 pieces in the middle, straps on the union of both partners'
+       extents (design note 7.5).
+     - layout script: G2P and G2N 27.8 um each, from 111.2 and 9.3 um.
+       Extraction: OUTP and OUTN 93.8 and 91.6 fF, from 89.6 and 74.5 fF.
+   * - Strap order and drops
+     - Order reversed in alternate rows, resistor band ordered as pairs,
+       array centred (design note 7.5).
+     - layout script: D1P and D1N drops 388.8 and 390.4 um, from 419.2 and
+       462.4 um. G2, OUTP and OUTN drops stay unequal.
+   * - Chopper phase beside bias
+     - P1B and P2B behind a VDD strap, P1 and P2 behind a VSS strap.
+     - extraction: P1B to VBP 0.02 fF, from 10.1 fF.
+   * - Summing node beside the other side's drain
+     - VDD nearest row 1 in row 2's band.
+     - extraction: D1P to INN and D1N to INP 22.9 fF each, from 29.3 and
+       23.3 fF.
+   * - True cause of the cmfb_gain fault
+     - The patch and design note 2.6 name it: the fourfold resistor leaves
+       the cascodes about 10 mV from drain to source.
+     - stab, ff_hot, scratch copies: 35.9 degrees under the fault; the
+       same pole move alone costs 5.8 degrees.
+   * - Test sequence at power-up with PD low
+     - README and datasheet say one sequence may run; the state bench sets
+       every pattern (design note 4.4).
+     - logic: 8,192 state cases, 124 patterns start a sequence, none
+       starts two.
+   * - Closing reset described as a state of N_T periods
+     - README section 3 and datasheet section 5 give SHORT, STOP and STEP
+       N_T = 4 periods and the closing reset two.
+     - logic: the reference model follows that text, 0 failures.
+   * - Reset test looked at the outputs twice
+     - Unknown outputs counted at every CLK edge and output change from PD
+       high on, TSTB unknown until after the release.
+     - logic: 51 checks, 0 unknown outputs.
+   * - Held AC operating points by transient fallback
+     - 1000 Newton iterations, and a seeding op in the noise deck (design
+       note 3.14).
+     - noise, stab and rrl_stab: no transient fallback in the sign-off
+       run's logs of these decks. ota_offset falls back in three samples
+       at ff_hot, and stays on the pending list.
+   * - Noise curve titled as the amplifier's below 10 kHz
+     - The plot marks the bench's band and fits the held OTA's white and
+       1/f noise (design note 3.15).
+     - noise, extracted OTA: 1/f corner 13 to 15 kHz.
+   * - Main command failed on a clean clone
+     - Every simulating target builds the RTL image and the layout; a test
+       runs ``make -n`` of the README's main command on a clean tree.
+     - tests/test_make.py, in ``.ci/run``.
+   * - Parked configurations skipped by CI
+     - .ci/run and ``make signoff`` run every configuration in signoff/.
+     - ``.ci/run``: both configurations run.
