@@ -25,16 +25,10 @@ vtsel tsel_src 0 0
 * KLU solves the extracted netlist in about 60 % of the time of the
 * default solver. Reads are whole-period averages, so the step may grow
 * to 200 ns between edges (offset moved under 0.02 uV at tt and ss_cold).
-* A reltol of 1e-3 moves no figure of this deck by a tenth of its margin
-* (design notes, section 3.13) and saves about 40 % of the run.
-.option klu reltol=1e-3
+.option klu
 .tran 10n {t_stop} 0 200n
 
 .control
-* The power-down operating point often needs the transient fallback, which
-* at the default 100 ns step stopped on a short step in two samples at
-* ss_cold. A 10 ns step over 20 us gets through.
-optran 1 1 1 10n 20u 0
 save v(outp) v(outn) v(xdut.xafe.crp) v(xdut.xafe.crn)
 run
 let outd = v(outp) - v(outn)

@@ -10,8 +10,6 @@ feschop residual offset bench at the CLK duty limit
 .param duty   = 0.504
 .param t_rel  = {2*tclk + 1n}
 .param t_stop = {12*tclk}
-* A reltol of 1e-3 moves no figure of this deck by a tenth of its margin
-* (design notes, section 3.13) and saves about 40 % of the run.
-.option klu reltol=1e-3
+.option klu
 .include benches/offset_run.inc
 .end

@@ -31,10 +31,6 @@ vtsel tsel_src 0 0
 .tran 10n {t_stop} 0 50n
 
 .control
-* The power-down operating point often needs the transient fallback, which
-* at the default 100 ns step stopped on a short step in two samples at
-* ss_cold. A 10 ns step over 20 us gets through.
-optran 1 1 1 10n 20u 0
 save v(outp) v(outn) v(busy)
 run
 let outd = v(outp) - v(outn)

@@ -28,16 +28,10 @@ vtsel tsel_src 0 0
 .csparam vdd_bench = {vdd}
 * KLU solves the extracted netlist in about 60 % of the time of the
 * default solver. The step stays at 50 ns for the settling time.
-* A reltol of 1e-3 moves no figure of this deck by a tenth of its margin
-* (design notes, section 3.13) and saves about 40 % of the run.
-.option klu reltol=1e-3
+.option klu
 .tran 10n {t_stop} 0 50n
 
 .control
-* The power-down operating point often needs the transient fallback, which
-* at the default 100 ns step stopped on a short step in two samples at
-* ss_cold. A 10 ns step over 20 us gets through.
-optran 1 1 1 10n 20u 0
 save v(outp) v(outn) v(busy) v(xdut.xafe.sp) v(xdut.xafe.sn) v(xdut.xafe.vcmi) v(xdut.rst)
 save v(xdut.xafe.xota.tail) v(xdut.xafe.xota.d1p) v(xdut.xafe.xota.d1n)
 run

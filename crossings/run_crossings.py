@@ -15,7 +15,8 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = "crossings/crossings.toml"
 OUT = ROOT / "build" / "crossings"
-BENCHES = ["bias_op", "startup", "ota_loop", "ota_offset", "inet_switch", "clkgen", "tmux"]
+BENCHES = ["bias_op", "startup", "ota_loop", "ota_offset", "inet_switch", "clkgen", "tmux",
+           "rrl_loop", "rrl_stab"]
 SAMPLES = {"ota_offset": 10}
 TIME_LIMIT = 3600
 

@@ -12,7 +12,11 @@ is the ratio of one hundred unit input capacitors to one feedback unit, so
 it holds over process and temperature to the loop gain and the settling at
 each chopper edge. The input chopper runs at 100 kHz and a second chopper
 at the first-stage output of the OTA moves the input pair's offset and
-1/f noise to the chopper frequency.
+1/f noise to the chopper frequency. A ripple-reduction loop senses the
+offset's square wave at the output through sense capacitors, demodulates
+it on the chopper phases, integrates it and feeds a correcting current
+into the first-stage outputs, so the output carries well under a
+millivolt of it.
 
 A weak-inversion constant-gm reference biases the amplifier. Its current
 I0 follows UT ln(8)/R (1.0 uA at tt), so the gm of every weak-inversion
@@ -31,10 +35,12 @@ The signal path and the blocks that drive it are shown below.
                                          │      SENP, SENN ◄── OUTP, OUTN
       SP, SN, FP, FN ─[RS]─ VCMI         └──||── FP ─[CHfb chopper]─────┘
                                          Cfb = Cu
+                                                Gm4 on D1P, D1N ◄── CRP, CRN ◄──┐
+  fes_rrl     OUTP, OUTN ──||── Cs ──[CHr]── Gm3 with Cint and CMFB ──► CRP, CRN ┘
 
   fes_bias    reference, start-up, power-down ──► VBP, VBN, VCMI, ITST
-  fes_clkgen  CLK, CHEN, PD ──► P1 P1B P2 P2B (non-overlapping) ──► CHin, CHmid, CHfb
-  fes_ctrl    CLK, PD, TSTB ──► RST, SHRT, CHEN, BUSY
+  fes_clkgen  CLK, CHEN, PD ──► P1 P1B P2 P2B (non-overlapping) ──► CHin, CHmid, CHfb, CHr
+  fes_ctrl    CLK, PD, TSTB ──► RST, SHRT, CHEN, BUSY, RRLEN
   fes_tmux    ATEST ◄── OUTP (TSEL high) or ITST (TSEL low)
 
 2. Pins
@@ -96,16 +102,16 @@ below.
 ====  ==========================================================================================
 Run   What was run
 ====  ==========================================================================================
-R1    ``signoff run signoff/feschop.toml`` in ``.ci/run`` on a clean clone, commit a257d60,
-      2026-12-25: every row on the extracted fes_ota with the other blocks as schematics
-R2    ``signoff sim signoff/feschop.toml noise offset gain wake power gm testgain stab window
-      offset_duty ota_offset wake_release --schematic``, commit a257d60, 2026-12-25, outside
-      CI: the same benches with fes_ota as its schematic
+R1    ``signoff run signoff/feschop.toml`` and ``signoff/fes_ota.toml`` in ``.ci/run`` on a clean
+      clone, commit @COMMIT@, 2026-12-26: every row on the extracted fes_ota with the other
+      blocks, fes_rrl included, as schematics
+R2    ``signoff sim signoff/feschop.toml`` with the benches of R1 and ``--schematic``, commit
+      @COMMIT@, 2026-12-26, outside CI: the same benches with fes_ota as its schematic
 R3    the model bench of run R1 (``benches/model_bench.py``): the Python model with its
       parameters from block simulations at the same corner
 R4    the long-record targets ``make model-noise``, ``model-linearity`` and ``model-power``,
-      outside CI, commit a257d60, 2026-12-25: the model with its parameters from nominal runs
-      of the model bench at each corner
+      outside CI, commit a257d60, 2026-12-25, before the ripple-reduction loop: the model with
+      its parameters from nominal runs of the model bench at each corner
 ====  ==========================================================================================
 
 The characteristics are listed in the table below. A value is the worst of
@@ -146,55 +152,64 @@ Bias test current over I0/4 (sch.)            0.98 to 1.02         0.988 to 1.00
 Input resistance, each input, 1/(4 f Cin)     none                 250 (calculated)  n/a             n/a               kohm
 ============================================  ===================  ================  ==============  ================  =======
 
-The three rows marked sch. hold no part of fes_ota, so run R1 simulates
-their schematics. A mismatch sample of R2 draws over the schematic's
-device list, so its samples are other devices than those of R1, and only
-the sets compare. The model's column comes from its nominal runs at each
-corner (gain, noise, offset of nominal devices, wake-up, power) and its
-sample runs (ripple, swing), and the nonlinearity and the 0.1 Hz to 10 Hz
-noise come from run R4. The model takes its active current from its own
-whole-IP run of fes_afe.
+The rows marked sch. hold no part of fes_ota, so run R1 simulates their
+schematics. A mismatch sample of R2 draws over the schematic's device
+list, so its samples are other devices than those of R1, and only the
+sets compare. The model's column comes from its nominal runs at each
+corner (gain, noise, offset of nominal devices, wake-up, time constant,
+power) and its sample runs (ripple, swing), and the nonlinearity and the
+0.1 Hz to 10 Hz noise come from run R4, which predates the loop.
+
+The ripple-reduction loop removes the offset's square wave at the output.
+What it leaves is listed as the square-wave part, half the difference of
+the two half-period averages of the last whole period. The ripple peak
+about the period average also holds a glitch in the first 0.3 us after
+each chopper edge, of one sign at both edges of a period, which no loop
+on the chopper phases can reach. At full scale the glitch is Cfb's charge
+shared with the 2 pF load when CHfb moves its bottom plate, and at rest it
+varies from sample to sample. Both ripple-peak rows stay open on the
+project's pending list with their best figures. The loop is released by
+RRLEN two periods after each wake reset, and its time constant is about
+one chopper period at every corner. Its convergence row reads the square-wave
+ripple six periods after RRLEN over half of it three periods after plus
+1 mV.
 
 Noise is an estimate. ngspice has no periodic noise analysis and its
 devices are silent in a transient, so the white level is the held
 amplifier's .noise density folded by the chopper: its odd harmonics n of
 100 kHz enter the base band with weights 8/(n pi)^2 up to the ninth. The
-curve below shows the held amplifier's input density at each corner, with
-the folded white level dashed (run R1, extracted OTA,
-``make plots``).
+held noise bench holds the loop in its reset, so Gm4's noise enters
+unchopped. The curve below shows the held amplifier's input density at
+each corner (run R1, extracted OTA, ``make plots``), with the folded white
+level dashed and the held OTA's white and 1/f noise dotted. Below about
+300 Hz the bench's 100 Mohm paths from the summing nodes to VCMI set the
+curve, and up to a few kHz a white current into the summing nodes rises
+as 1/f^2. The held OTA's own 1/f corner is @FCORNER@, below the 100 kHz
+chopper.
 
 .. image:: noise_density.png
 
 The residual input offset and the output ripple of every mismatch sample
-are shown below as sorted sets. Crosses are the model's ripple of its own
-samples (run R3). A sample of the model bench draws a different set of
-devices from a sample of the whole amplifier, so the two sets are compared
-by their worst and spread, never sample by sample.
+are shown below as sorted sets. Crosses are the model's ripple after the
+loop of its own samples and pluses its ripple before the loop (run R3). A
+sample of the model bench draws a different set of devices from a sample
+of the whole amplifier, so the sets are compared by their worst and
+spread, never sample by sample.
 
 .. image:: offset_ripple.png
 
-The worst and spread of both sets at each corner are listed in the table
+The worst and spread of the sets at each corner are listed in the table
 below, as ``.ci/run`` prints them after the sign-off run (run R1). The
-sorted sets lie together for nine of ten samples at every corner and part
-at the largest draw, where the offset bench drew a larger OTA offset than
-the model bench did.
+model's ripple after the loop is its floor, Gm3's offset with CHr's
+injection, which it reads higher than the transistors' square-wave part.
 
-=======  ==================  ===================  ==================  ===================
-Corner   Offset bench worst  Offset bench spread  Model worst         Model spread
-=======  ==================  ===================  ==================  ===================
-tt       64.8 mV             63.0 mV              45.9 mV             44.2 mV
-ss_cold  60.5 mV             59.4 mV              42.5 mV             40.1 mV
-ss_hot   52.8 mV             51.0 mV              36.7 mV             35.6 mV
-ff_hot   66.1 mV             63.2 mV              49.1 mV             48.2 mV
-=======  ==================  ===================  ==================  ===================
+@RIPPLETABLE@
 
 The output swing is narrowest at ss_hot, where the OTA's incremental gain
-in closed loop falls by 1 % at +/-0.57 V to +/-0.63 V differential across
-the ten samples. Full scale (0.5 V) and each sample's ripple leave at
-least 64 mV there (row model_ripple_swing, sample 9). The narrowest swing
-of those samples together with the offset bench's largest ripple at
-ss_hot (52.8 mV), a pairing of two different draws, would still leave
-19 mV.
+in closed loop falls by 1 % at @SWING@ differential across the ten
+samples. Full scale (0.5 V) and each sample's ripple before the loop leave
+at least @MARGIN@ there (row model_ripple_swing). Gm4's current sinks keep
+the swing where it was before Gm4 was added (design notes, section 2.8).
 
 5. Test mode
 ============
@@ -257,24 +272,16 @@ the locked corners, with the longer reset (run R1, extracted OTA).
 The supply current of each part of the window is listed in the table
 below. The active and power-down currents are the model bench's whole-IP
 run of fes_afe at each corner, without the sequencer's cells, and the
-window average takes 60 us awake in each 1 ms window (run R4, model). The
-window bench, which runs two whole windows with the sequencer acting,
-reads 2.62 uW at tt (run R1, extracted OTA).
+window average takes 60 us awake in each 1 ms window (run R3, model). The
+loop and Gm4 draw @IRRL@ of the active current at tt. The window bench,
+which runs two whole windows with the sequencer acting, reads @PWIN@ at tt
+(run R1, extracted OTA).
 
-=======  =======  ===========  ===============  ===================  ================
-Corner   VDD      Active       Active power     Power-down current   Window average
-=======  =======  ===========  ===============  ===================  ================
-tt       1.20 V   35.5 uA      42.6 uW          4.2 nA               2.56 uW
-ss_cold  1.08 V   25.0 uA      27.0 uW          0.2 nA               1.62 uW
-ss_hot   1.08 V   37.2 uA      40.2 uW          25.3 nA              2.44 uW
-ff_hot   1.32 V   49.7 uA      65.6 uW          199.5 nA             4.18 uW
-=======  =======  ===========  ===============  ===================  ================
+@POWERTABLE@
 
 The power bench, which holds the sequencer and the kit's buffers as well,
-reads 13 nA in power-down at tt (run R1, extracted OTA) against the plan's
-aim of 50 nA. fes_bias alone draws 0.5 nA at tt and 26 nA at ff_hot
-(bias_op, schematic). At ff_hot the rest of the IP leaks about 0.2 uA,
-which is 0.26 uW, or 6 % of the window average there.
+reads @IPD@ in power-down at tt (run R1, extracted OTA) against the plan's
+aim of 50 nA.
 
 7. Sequencer implementation
 ===========================
@@ -286,17 +293,17 @@ and late derate and the constraints of flow/constraint.sdc. The binary
 state encoding is kept through synthesis, so the unused codes 5 to 7 return
 to normal mode in the gate netlist as in the RTL. PD and TSTB have no clock
 relation to CLK and are bounded to 5 ns from their pins to the registers.
-The results of run R1 are listed in the table below.
+The results of run R1, RRLEN included, are listed in the table below.
 
 ========================  ========  ========  =====
 Figure                    Slow      Fast      Limit
 ========================  ========  ========  =====
-Setup slack               3.84 ns   4.53 ns   0 ns
-Hold slack                0.359 ns  0.121 ns  0 ns
+Setup slack               3.78 ns   4.51 ns   0 ns
+Hold slack                0.338 ns  0.110 ns  0 ns
 Violations after routing  0         0         0
 ========================  ========  ========  =====
 
-The routed block holds 63 cells (1147 um2 of cells after synthesis) in a
+The routed block holds 65 cells (1130 um2 of cells after synthesis) in a
 100 um square. One detailed route serves both corners, so its violation
 count stands in both columns. The setup slack is that of the 5 ns bound
 from PD and TSTB to the registers. Every path clocked by CLK has nearly
@@ -310,17 +317,19 @@ normal mode after PD, and seven test sequences follow the operating rules.
 The window bench was also run at tt with the routed gate netlist on the
 kit's cell SPICE in place of d_cosim (``make flow-window``, outside CI,
 commit a257d60 with the generated deck solved without KLU, design note
-4.3). It read the second window's gain as 39.84 dB and 2.62 uW over the
-window, against 39.88 dB and 2.62 uW with d_cosim in run R1.
+4.3), before RRLEN was added. It read the second window's gain as
+39.84 dB and 2.62 uW over the window. It was not run again with RRLEN.
 
 8. Layout
 =========
 
 The OTA core fes_ota is drawn from the kit's PCells by layout/fes_ota.py
-and is 72,892 um2. The input pair is common-centroid and interdigitated
-with dummies inside its own guard ring, and the loads, the second stage and
-the CMFB are placed in pairs about the vertical axis. Substrate ties keep
-every N+ area within 10.1 um of a tie, against the 20 um of rule LU.b.
+and is 79,124 um2. The input pair is common-centroid and interdigitated
+with dummies inside its own guard ring, with Gm4 as a third row on the
+same axis, and the loads, the second stage, the CMFB and Gm4's sinks are
+placed in pairs about the vertical axis, each pair's straps equal by
+construction. Substrate ties keep every N+ area within 10.9 um of a tie,
+against the 20 um of rule LU.b.
 The core passes the kit's DRC and LVS in run R1, and every row that holds
 fes_ota simulates its extracted netlist (capacitance only). The other
 analog blocks are schematics with estimated wire loads.

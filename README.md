@@ -177,13 +177,14 @@ within 14 when no sequence runs.
 
 The figures below come from the sign-off runs `signoff run
 signoff/fes_ota.toml` and `signoff run signoff/feschop.toml` made by
-`.ci/run` on a clean clone on 2026-12-25 (commit a257d60). Both ended in
-SIGNOFF PASS, and the run of commit 91c39c8, which changed only documents
-and a generator outside CI, gave the same figures. The Source column says what each row simulated or measured:
+`.ci/run` on a clean clone on 2026-12-26 (commit {commit}). fes_ota.toml
+ended in SIGNOFF PASS and feschop.toml in SIGNOFF OPEN, whose open items
+are all on signoff/pending. The Source column says what each row simulated
+or measured:
 
 - extracted OTA: the whole amplifier, or fes_ota with fes_bias, with the
   drawn OTA core as extracted by signoff (Magic, wiring capacitance) and
-  every other block as its schematic;
+  every other block, fes_rrl included, as its schematic;
 - schematic: blocks that hold no part of fes_ota, simulated as schematics;
 - model: the Python model, with its parameters from block simulations at
   the same corner (extracted OTA, other blocks as schematics);
@@ -199,58 +200,34 @@ ten fixed-seed samples at each corner.
 
 | Figure                                      | Limit            | Value          | Corner             | Source        |
 |---------------------------------------------|------------------|----------------|--------------------|---------------|
-| Input white noise (choppers held, folded)   | 40 nV/rtHz (stretch 25) | 23.5 nV/rtHz | ss_hot      | extracted OTA |
-| Input white noise at the typical corner     | none             | 20.0 nV/rtHz   | tt                 | extracted OTA |
-| Noise efficiency factor, vn sqrt(Itot / (UT 4kT)) | none       | 5.8            | tt                 | extracted OTA |
-| Residual input offset, every sample         | 50 uV (stretch 10) | 5.18 uV      | ff_hot, sample 4   | extracted OTA |
-| Residual offset, CLK duty 50.4 %            | 50 uV            | 11.4 uV        | tt, sample 6       | extracted OTA |
-| OTA input offset, every sample, fes_bias bias | 2.5 mV         | 0.61 mV        | ss_cold, sample 2  | extracted OTA |
-| OTA open-loop gain                          | 72 dB            | 73.8 dB        | ff_hot             | extracted OTA |
-| Closed-loop gain at +/-5 mV                 | 39.2 to 40.4 dB  | 39.78 to 39.89 dB | ss_hot, ff_hot  | extracted OTA |
-| Gain at full scale, every sample            | 39.2 to 40.4 dB  | 39.80 to 39.83 dB | ss_cold, samples 6 and 3 | extracted OTA |
-| Wake-up to 1 %                              | 50 us            | 42.2 us        | ss_hot             | extracted OTA |
-| Wake-up after the longer reset, every sample | 50 us           | 42.0 us        | ss_cold, sample 5  | extracted OTA |
-| Gain read after wake-up                     | 39.2 to 40.4 dB  | 39.78 to 39.89 dB | ss_hot, ff_hot  | extracted OTA |
-| Gain read in the second of two windows      | 39.2 to 40.4 dB  | 39.88 dB       | tt                 | extracted OTA |
-| Active power                                | 60 uW            | 42.6 uW        | tt                 | extracted OTA |
-| Power-down current of the whole IP          | 50 nA (plan's aim at tt) | 13 nA  | tt                 | extracted OTA |
-| Input-pair gm over its typical value        | 0.75 to 1.25     | 0.87 to 1.16   | ss_hot, ff_hot     | extracted OTA |
-| Test-mode gain less normal gain             | 0.5 dB           | 0.39 dB        | ff_hot             | extracted OTA |
-| Phase margin, differential loop             | 45 deg           | 88.2 deg       | ff_hot             | extracted OTA |
-| Phase margin, common-mode loop (ATEST load) | 45 deg           | 56.3 deg       | ff_hot             | extracted OTA |
-| Model gain less the transistors' gain       | 0.3 dB           | 0.0074 dB      | ff_hot             | model         |
-| Model closed-loop gain                      | 39.2 to 40.4 dB  | 39.79 to 39.88 dB | ss_hot, ff_hot  | model         |
-| Swing left beyond full scale and the model's ripple, every sample | 0 V | 64 mV | ss_hot, sample 9 | model      |
-| Reference start-up                          | 10 us            | 2.3 us         | ss_cold            | schematic     |
-| CHin on-resistance at 0.54 V                | 2 kohm           | 1.52 kohm      | ss_cold            | schematic     |
-| Bias test current over I0/4 (ATEST load)    | 0.98 to 1.02     | 0.988 to 1.001 | ss_hot, ff_hot     | schematic     |
-| N+ area to substrate tie (LU.b)             | 20 um            | 10.1 um        | none               | layout        |
-| Wide-metal spacing violations               | 0                | 0              | none               | layout        |
-| Sequencer bench failures (45,918 cycles)    | 0                | 0              | none               | RTL           |
-| Outputs unknown after reset                 | 0                | 0              | none               | RTL           |
-| Setup slack, slow and fast, 5 % derate      | 0 ns             | 3.84 ns        | slow               | routed        |
-| Hold slack, slow and fast, 5 % derate       | 0 ns             | 0.121 ns       | fast               | routed        |
-| Violations after detailed routing           | 0                | 0              | none               | routed        |
-| Gate-level failures, codes 5 to 7 and sequences (77 cases) | 0 | 0           | none               | routed        |
+{table}
 
 Every locked row is met at every corner, on the extracted OTA wherever the
-row holds fes_ota, and both stretch rows are met. The noise efficiency
-factor takes vn from the noise bench and Itot = 35.53 uA from the power
-bench at tt, with UT and 4kT at 27 C. The setup slack is that of the 5 ns
-bound on PD and TSTB to the registers, the tightest path of a 10 us clock.
-The three planted faults of the amplifier (cmfb_gain, cfb_two_units,
-strobe_level) and the layout fault of the OTA (pair_finger) are caught.
-Under cfb_two_units the model's gain reads 33.80 to 33.87 dB, and it stays
-within 0.008 dB of its transistor reference, so model_gain stays met.
-signoff/pending lists what is still open.
+row holds fes_ota, and both stretch rows are met. The ripple rows at rest
+and at full scale are not met. Their peak is a glitch in the first 0.3 us
+after each chopper edge, of one sign at both edges of a period, which a
+loop that demodulates on the chopper phases cannot reach, while the
+square-wave part that the loop removes reads {sqrest} mV at rest and
+{sqfs} mV at full scale. Both rows stand on signoff/pending with three
+recorded attempts each (design notes, sections 9.5 and 9.6). The ripple
+goal of 1 mV at rest is printed as a stretch row and is missed by the
+same glitch. The noise efficiency factor takes vn from the noise bench and
+Itot = {itot} uA from the power bench at tt, with UT and 4kT at 27 C. The
+setup slack is that of the 5 ns bound on PD and TSTB to the registers,
+the tightest path of a 10 us clock. The four planted faults of the
+amplifier (cmfb_gain, cfb_two_units, strobe_level, rrl_phase) and the
+layout fault of the OTA (pair_finger) are caught. signoff/pending lists
+what is still open.
 
 ![Layout of fes_ota](doc/fes_ota_layout.png)
 
 The drawn OTA core (doc/fes_ota_layout.png, drawn by `make layout-png` from
-the GDS that `make layout` builds) is 72,892 um2 and passes the kit's DRC
+the GDS that `make layout` builds) is 79,124 um2 and passes the kit's DRC
 and LVS in the run above. The input pair sits common-centroid and
-interdigitated with dummies inside its guard ring, with the loads, the
-second stage and the CMFB placed in pairs about the vertical axis.
+interdigitated with dummies inside its guard ring, with Gm4 as a third
+row on the same axis, and the loads, the second stage, the CMFB and Gm4's
+sinks are placed in pairs about the vertical axis. `make layout` prints
+each pair's strap and drop lengths.
 
 The crossings of the specification's ranges are not locked corners, so
 `make crossings` runs them outside the sign-off configuration, on the
@@ -266,14 +243,14 @@ in the last run; design notes, section 5, gives each figure's range.
 | ss_bcs_cold   | ss  | 1.08 V | -40 C       | bcs               |
 | ff_wcs_hot    | ff  | 1.32 V | 85 C        | wcs               |
 
-The whole `.ci/run` of commit 91c39c8 on a clean clone with an empty HOME
-took 26.2 minutes on 8 cores and 182 CPU-minutes (the user time of `time
-bash .ci/run`), under the 200 CPU-minutes that keep it within 120 minutes
-on 2 cores. The model bench adds about 5 CPU-minutes in its nominal runs,
-9 in its sample runs and 5 under the Cfb fault, and the flow bench about
-1. The first whole run on the extracted OTA took 33.7 minutes and 249
-CPU-minutes; design notes, section 3.10, says how the benches were
-shortened.
+The whole `.ci/run` of commit {commit} on a clean clone with an empty HOME
+took {wall} minutes on 8 cores and {cpu} CPU-minutes (the user time of
+`time bash .ci/run`), under the 200 CPU-minutes that keep it within 120
+minutes on 2 cores. The ripple-reduction loop lengthened every whole-IP
+transient by about a fifth, and the decks that read whole-period averages
+or the wake-up, other than the offset and test-gain decks, now solve at
+reltol 1e-3 (design notes, section 3.13). The previous whole run, of
+commit 91c39c8 before the loop, took 26.2 minutes and 182 CPU-minutes.
 
 ## 5. Use
 
