@@ -103,10 +103,11 @@ below.
 Run   What was run
 ====  ==========================================================================================
 R1    ``signoff run signoff/feschop.toml`` and ``signoff/fes_ota.toml`` in ``.ci/run`` on a clean
-      clone, commit @COMMIT@, 2026-12-26: every row on the extracted fes_ota with the other
+      clone, commit f4b6056, 2026-12-26: every row on the extracted fes_ota with the other
       blocks, fes_rrl included, as schematics
-R2    ``signoff sim signoff/feschop.toml`` with the benches of R1 and ``--schematic``, commit
-      @COMMIT@, 2026-12-26, outside CI: the same benches with fes_ota as its schematic
+R2    ``signoff sim signoff/feschop.toml`` with the benches of R1 and ``--schematic``: the same
+      benches with fes_ota as its schematic, not run for this commit, so its column reads
+      not run
 R3    the model bench of run R1 (``benches/model_bench.py``): the Python model with its
       parameters from block simulations at the same corner
 R4    the long-record targets ``make model-noise``, ``model-linearity`` and ``model-power``,
@@ -121,34 +122,44 @@ named, and mismatch rows take the worst of ten fixed-seed samples at each
 corner. The schematic column shows what the drawn OTA core costs.
 
 ============================================  ===================  ================  ==============  ================  =======
-Parameter                                     Limit                Extracted (R1)    Schematic (R2)  Model (R3, R4)    Unit
+Parameter                                     Limit                Extracted (R1)    Schematic (R2)  Model (R3)        Unit
 ============================================  ===================  ================  ==============  ================  =======
-Closed-loop gain at +/-5 mV                   39.2 to 40.4         39.78 to 39.89    39.86 to 39.94  39.79 to 39.88    dB
-Model gain less transistors' gain             0.3 max              n/a               n/a             0.0013 to 0.0074  dB
-Gain at full scale, every sample, ss_cold     39.2 to 40.4         39.80 to 39.83    39.87 to 39.89  n/a               dB
-Full-scale nonlinearity, tt                   none                 not run           not run         0.0061            % of FS
-Input white noise, folded                     40 max (25 stretch)  18.6 to 23.5      18.3 to 23.2    18.5 to 23.4      nV/rtHz
-Input noise, 0.1 Hz to 10 Hz, tt              none                 not run           not run         62.7              nV rms
-Residual input offset, every sample           50 max (10 stretch)  5.18              5.31            n/a               uV
+Closed-loop gain at +/-5 mV                   39.2 to 40.4         39.83 to 39.92    not run         39.77 to 39.86    dB
+Model gain less transistors' gain             0.3 max              n/a               n/a             0.0553 to 0.0590  dB
+Gain at full scale, every sample, ss_cold     39.2 to 40.4         not run           not run         n/a               dB
+Full-scale nonlinearity, tt                   none                 not run           not run         0.0061 (R4)       % of FS
+Input white noise, folded                     40 max (25 stretch)  18.7 to 23.8      not run         18.7 to 23.7      nV/rtHz
+Input noise, 0.1 Hz to 10 Hz, tt              none                 not run           not run         62.7 (R4)         nV rms
+Input noise of Gm4, in the above              none                 n/a               n/a             1.28 to 1.62      nV/rtHz
+Residual input offset, every sample           50 max (10 stretch)  not run           not run         n/a               uV
 Residual offset, nominal devices              none                 n/a               n/a             -0.78 to -0.32    uV
-Residual offset, CLK duty 50.4 %, tt          50 max               11.4              4.75            n/a               uV
-OTA input offset, every sample                2.5 max              0.61              1.01            n/a               mV
-Output ripple peak, every sample              0.2 (budget)         66.1              46.4            49.1              mV
-Swing beyond full scale and ripple            0 min                n/a               n/a             64                mV
-OTA open-loop gain, choppers held             72 min               73.8 to 82.3      not run         n/a               dB
-Wake-up to 1 %, 5 mV input                    50 max               37.0 to 42.2      37.0 to 42.0    37.1 to 41.9      us
-Wake-up, longer reset, every sample, ss_cold  50 max               40.6 to 42.0      40.2 to 41.8    n/a               us
-Gain read after wake-up                       39.2 to 40.4         39.78 to 39.89    39.86 to 39.94  n/a               dB
-Gain read in the second window, tt            39.2 to 40.4         39.88             39.93           n/a               dB
-Active power, tt                              60 max               42.6              42.6            42.6              uW
-Active power, ff_hot                          none                 not run           not run         65.6              uW
-Input-pair gm over its typical value          0.75 to 1.25         0.87 to 1.16      0.87 to 1.16    n/a
-Test-mode gain less normal gain               0.5 max              0.27 to 0.39      0.21 to 0.40    n/a               dB
-Phase margin, differential loop               45 min               88.2 to 90.4      90.0 to 92.2    n/a               deg
-Phase margin, common-mode loop, ATEST load    45 min               56.3 to 67.3      62.1 to 74.3    n/a               deg
-Reference start-up (sch.)                     10 max               0.17 to 2.3       n/a             n/a               us
-CHin on-resistance at 0.54 V (sch.)           2 max                0.45 to 1.52      n/a             n/a               kohm
-Bias test current over I0/4 (sch.)            0.98 to 1.02         0.988 to 1.001    n/a             n/a
+Residual offset, CLK duty 50.4 %, tt          50 max               2.87              not run         n/a               uV
+OTA input offset, every sample                2.5 max              0.56              not run         n/a               mV
+Ripple peak at rest, every sample             2 max (pending)      not run           not run         n/a               mV
+Square-wave ripple at rest, every sample      none                 0.20              not run         0.43              mV
+Ripple before the loop, every sample          none                 n/a               n/a             76.8              mV
+Ripple peak at full scale                     2 max (pending)      46.4 to 49.1      not run         n/a               mV
+Square-wave ripple at full scale              none                 0.21              not run         n/a               mV
+Loop convergence, every sample                1 max                not run           not run         n/a
+Loop time constant                            1.3 max (budget)     n/a               n/a             0.77 to 1.00      periods
+Integrator rate over 4 Cs/Cint (sch.)         0.7 to 1.3           0.98 to 0.99      n/a             n/a
+Integrator CMFB phase margin (sch.)           45 min               55.1 to 64.3      n/a             n/a               deg
+Gm4 over the input pair's gm                  0.0167 max           0.0137 to 0.0144  not run         n/a
+Swing beyond full scale and ripple            0 min                n/a               n/a             21                mV
+OTA open-loop gain, choppers held             72 min               73.4 to 81.3      not run         n/a               dB
+Wake-up to 1 %, 5 mV input                    50 max               39.0 to 45.0      not run         37.1 to 42.0      us
+Wake-up, longer reset, every sample, ss_cold  50 max (pending)     not run           not run         n/a               us
+Gain read after wake-up                       39.2 to 40.4         39.81 to 39.91    not run         n/a               dB
+Gain read in the second window, tt            39.2 to 40.4         39.90             not run         n/a               dB
+Active power, tt                              60 max               46.0              not run         46.0              uW
+Loop and Gm4 power, tt                        none                 n/a               n/a             3.45              uW
+Input-pair gm over its typical value          0.75 to 1.25         0.87 to 1.16      not run         n/a
+Test-mode gain less normal gain               0.5 max              0.17 to 0.27      not run         n/a               dB
+Phase margin, differential loop               45 min               88.3 to 90.3      not run         n/a               deg
+Phase margin, common-mode loop, ATEST load    45 min               48.4 to 60.5      not run         n/a               deg
+Reference start-up (sch.)                     10 max               0.17 to 2.28      n/a             n/a               us
+CHin on-resistance at 0.54 V (sch.)           2 max                453 to 1524       n/a             n/a               ohm
+Bias test current over I0/4 (sch.)            0.98 to 1.02         0.988 to 1.000    n/a             n/a
 Input resistance, each input, 1/(4 f Cin)     none                 250 (calculated)  n/a             n/a               kohm
 ============================================  ===================  ================  ==============  ================  =======
 
@@ -158,7 +169,9 @@ list, so its samples are other devices than those of R1, and only the
 sets compare. The model's column comes from its nominal runs at each
 corner (gain, noise, offset of nominal devices, wake-up, time constant,
 power) and its sample runs (ripple, swing), and the nonlinearity and the
-0.1 Hz to 10 Hz noise come from run R4, which predates the loop.
+0.1 Hz to 10 Hz noise come from run R4, which predates the loop. The
+wake-up row of the samples, met before the loop, is open with the loop
+(design notes, section 9.7).
 
 The ripple-reduction loop removes the offset's square wave at the output.
 What it leaves is listed as the square-wave part, half the difference of
@@ -184,7 +197,7 @@ each corner (run R1, extracted OTA, ``make plots``), with the folded white
 level dashed and the held OTA's white and 1/f noise dotted. Below about
 300 Hz the bench's 100 Mohm paths from the summing nodes to VCMI set the
 curve, and up to a few kHz a white current into the summing nodes rises
-as 1/f^2. The held OTA's own 1/f corner is @FCORNER@, below the 100 kHz
+as 1/f^2. The held OTA's own 1/f corner is about 13 kHz to 15 kHz, below the 100 kHz
 chopper.
 
 .. image:: noise_density.png
@@ -203,12 +216,14 @@ below, as ``.ci/run`` prints them after the sign-off run (run R1). The
 model's ripple after the loop is its floor, Gm3's offset with CHr's
 injection, which it reads higher than the transistors' square-wave part.
 
-@RIPPLETABLE@
+::
+
+  not printed: two offset runs of the sign-off run stopped, so the comparison had no complete set
 
 The output swing is narrowest at ss_hot, where the OTA's incremental gain
-in closed loop falls by 1 % at @SWING@ differential across the ten
+in closed loop falls by 1 % at +/-0.58 V to +/-0.63 V differential across the ten
 samples. Full scale (0.5 V) and each sample's ripple before the loop leave
-at least @MARGIN@ there (row model_ripple_swing). Gm4's current sinks keep
+at least 21 mV there (row model_ripple_swing). Gm4's current sinks keep
 the swing where it was before Gm4 was added (design notes, section 2.8).
 
 5. Test mode
@@ -273,14 +288,21 @@ The supply current of each part of the window is listed in the table
 below. The active and power-down currents are the model bench's whole-IP
 run of fes_afe at each corner, without the sequencer's cells, and the
 window average takes 60 us awake in each 1 ms window (run R3, model). The
-loop and Gm4 draw @IRRL@ of the active current at tt. The window bench,
-which runs two whole windows with the sequencer acting, reads @PWIN@ at tt
+loop and Gm4 draw 2.87 uA of the active current at tt. The window bench,
+which runs two whole windows with the sequencer acting, reads 2.77 uW at tt
 (run R1, extracted OTA).
 
-@POWERTABLE@
+=======  =======  ===========  ===============  ===================  ================
+Corner   VDD      Active       Active power     Power-down current   Window average
+=======  =======  ===========  ===============  ===================  ================
+tt       1.20 V    38.3 uA      46.0 uW             4.9 nA             2.76 uW
+ss_cold  1.08 V    26.8 uA      29.0 uW             0.2 nA             1.74 uW
+ss_hot   1.08 V    40.1 uA      43.3 uW            28.3 nA             2.63 uW
+ff_hot   1.32 V    53.6 uA      70.8 uW           217.7 nA             4.52 uW
+=======  =======  ===========  ===============  ===================  ================
 
 The power bench, which holds the sequencer and the kit's buffers as well,
-reads @IPD@ in power-down at tt (run R1, extracted OTA) against the plan's
+reads 14 nA in power-down at tt (run R1, extracted OTA) against the plan's
 aim of 50 nA.
 
 7. Sequencer implementation

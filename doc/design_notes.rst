@@ -368,13 +368,11 @@ a whole 1 ms window, and the reset restores them in every window.
 
 The ripple-reduction loop lengthened every whole-IP transient by about a
 fifth (gain deck at tt, extracted OTA, 145 s before and 175 s with the
-loop, one run alone), which would have taken the whole run past its
-200 CPU-minute budget. The decks that read whole-period averages or the
-wake-up (offset_duty, gain, power, window, wake and wake_release) now
-solve at reltol 1e-3 in place of the configuration's 1e-4. The offset
-deck went back to 1e-4 (note 3.16). The table
-below gives each deck's figures at both tolerances (``signoff sim`` on one
-corner, extracted OTA, the loop in place).
+loop, one run alone), which takes the whole run past its 200 CPU-minute
+budget. A reltol of 1e-3 in place of the configuration's 1e-4 saved about
+40 % of each run, and the table below gives each deck's figures at both
+tolerances (``signoff sim`` on one corner, extracted OTA, the loop in
+place).
 
 .. list-table::
    :header-rows: 1
@@ -418,9 +416,10 @@ corner, extracted OTA, the loop in place).
      - 0.203
 
 Every figure moved by less than a tenth of its margin except the test
-gain's delta_db, which moved by 0.034 dB against a tenth of 0.033 dB, so
-the test-gain deck keeps 1e-4. The offset_duty deck shares the offset
-deck's run file, and its figures are those of the offset rows at tt.
+gain's delta_db, which moved by 0.034 dB against a tenth of 0.033 dB. At
+1e-3, though, two of ten samples at ss_cold stopped in their power-down
+operating point (note 3.16), so every whole-IP deck went back to 1e-4 and
+the whole run is over its budget (README, section 4).
 
 3.14 Held AC decks fell back to a transient operating point
 -----------------------------------------------------------
@@ -468,20 +467,20 @@ At reltol 1e-3 two of ten samples at ss_cold stopped in their first
 operating point, the power-down state at t = 0, with "Transient op failed,
 timestep too small" (benches offset, gain and wake_release, samples 1 and
 9, extracted OTA). Most samples at ss_cold reach that point only through
-ngspice's transient fallback, at either tolerance. More Newton
-iterations and a seeding op did not help. The whole-IP decks now set the
-fallback's step to 10 ns over 20 us (``optran 1 1 1 10n 20u 0``), and all
-nine samples tried ran. The figures are read after the release, well past
-that point.
+ngspice's transient fallback, at either tolerance, and at 1e-4 the same
+samples ran. A finer fallback step (``optran 1 1 1 10n 20u 0``) also got
+them through at 1e-3.
 
-After the loop's output filter was added, sample 8 at ss_cold of the
-offset deck stopped at the CLK edge at 70 us with "Timestep too small"
-(sign-off run, extracted OTA), at reltol 1e-3 and 5e-4 alike, with 50
-Newton iterations a step, and at reltol 1e-4 in sample 1 at tt. Each of
-the filter's resistors was a string of four rppd devices, and with one
-device a side the failing sample at tt ran (two variants, offset deck,
-two samples at tt). The offset deck went back to reltol 1e-4 and the
-default transient fallback, with which nine samples at ss_cold ran.
+With the loop's output filter of note 9.7 in place, one run in about
+forty of the offset and gain decks stopped at the CLK edge at 70 us, one
+period after RRLEN rises, with "Timestep too small" (sign-off runs of
+commits ed5d3af and a8c39c7, extracted OTA). It stopped at reltol 1e-3,
+5e-4 and 1e-4, with and without KLU and with 50 Newton iterations a step,
+and with the filter's resistors as one rppd device a side the stab deck's
+operating point failed at ff_hot as well. The series resistor of note 9.5
+stopped gain runs at the same edge. The cause is not isolated. Without the
+filter, 64 runs of the offset, gain and wake_release decks went through
+that edge.
 
 4. Sequencer
 ============
@@ -974,7 +973,10 @@ about 1 % at full scale. The shift appears when RRLEN rises, 40 us after
 the release, and the one-period average took another 10 us to come
 within 1 % of its new final value. A larger Cint (1.3 times) gave 42.2 us
 to 50.4 us. A filter of 1 Mohm a side into 2.5 pF across the outputs of
-fes_rrl, a pole at 32 kHz against a loop crossover near 16 kHz, gives
-41.0 us to 43.0 us for the same samples, with the rate at 0.95 of its
-design value and the integrator's CM margin at 58.3 degrees (tt).
-
+fes_rrl, a pole at 32 kHz against a loop crossover near 16 kHz, gave
+41.0 us to 43.0 us for the same samples, but made some runs stop on a
+short time step (note 3.16), so it was taken out. The row of the samples
+stands on the pending list with these three attempts. A blanking of Cs
+around each chopper edge, or a hold of CRP and CRN that updates once a
+period, would remove the chopper-frequency part at its source and is the
+next step.

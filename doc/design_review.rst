@@ -400,7 +400,7 @@ of section 7 on the extracted OTA unless another run is named, and the
        transmission gates.
      - rrl_offset, tt, ten samples, schematic: sigma 0.275 mV, 3 sigma
        0.83 mV against the 0.7 mV budget. offset, every sample: the
-       square-wave part of the ripple at rest at most @SQREST@ mV. The
+       square-wave part of the ripple at rest at most 0.20 mV. The
        peak, held by a glitch at each edge, is the pending row
        ripple_rest (design note 9.6).
    * - DR-17
@@ -420,7 +420,7 @@ of section 7 on the extracted OTA unless another run is named, and the
        integrator holds with its plates on VBN until then. Ripple rows in
        the gain deck's last periods as well as the offset deck.
      - logic: 1,781 RRLEN rises checked against the reference model, 0
-       failures. gain, every corner: CRP-CRN within @CRD@ mV of zero at
+       failures. gain, every corner: CRP-CRN within 1.1 mV of zero at
        the reads of a nominal run. ripple_fs: pending (design note 9.5).
    * - DR-19
      - serious
@@ -430,7 +430,7 @@ of section 7 on the extracted OTA unless another run is named, and the
        convergence on the square-wave ripple 3 and 6 periods after RRLEN.
      - rrl_stab, every corner: 53.2 (ff_hot) to 62.5 degrees (row
        rrl_stab_cm). offset, every sample: convergence at most
-       @CONV@ (row convergence, 1 at most).
+       0.18 (row convergence, 1 at most).
    * - DR-20
      - serious
      - The loop lengthens every whole-IP transient and the budget of
@@ -438,14 +438,14 @@ of section 7 on the extracted OTA unless another run is named, and the
      - One deck timed at tt first (gain: 145 s to 175 s). The decks that
        read averages or the wake-up solve at reltol 1e-3 where their
        figures moved by under a tenth of their margin (design note 3.13).
-     - the whole ``.ci/run``: @CPU@ CPU-minutes (README, section 4).
+     - the whole ``.ci/run``: 222 CPU-minutes (README, section 4).
 
 7. Cases of the ripple-reduction step
 =====================================
 
 The cases below were found or closed in the step that added the
 ripple-reduction loop. Figures come from ``signoff run`` of both
-configurations on commit @COMMIT@ (extracted OTA) unless another run is
+configurations on commit f4b6056 (extracted OTA) unless another run is
 named; design notes give the scratch runs.
 
 .. list-table::
