@@ -206,14 +206,14 @@ ten fixed-seed samples at each corner.
 | Input white noise (choppers held, folded)   | 40 nV/rtHz (stretch 25) | 23.8 nV/rtHz   | ss_hot             | extracted OTA |
 | Input white noise at the typical corner     | none             | 20.2 nV/rtHz   | tt                 | extracted OTA |
 | Noise efficiency factor, vn sqrt(Itot / (UT 4kT)) | none             | 6.0            | tt                 | extracted OTA |
-| Residual input offset, every sample         | 50 uV (stretch 10) | MISSING uV     | MISSING            | extracted OTA |
+| Residual input offset, every sample         | 50 uV (stretch 10) | incomplete     | two runs stopped | extracted OTA |
 | Residual offset, CLK duty 50.4 %            | 50 uV            | 2.87 uV        | tt sample 3        | extracted OTA |
 | OTA input offset, every sample, fes_bias bias | 2.5 mV           | 0.56 mV        | ss_cold sample 4   | extracted OTA |
 | OTA open-loop gain                          | 72 dB            | 73.4 dB        | ff_hot             | extracted OTA |
 | Closed-loop gain at +/-5 mV                 | 39.2 to 40.4 dB  | 39.83 to 39.92 dB | ss_hot, ff_hot     | extracted OTA |
-| Gain at full scale, every sample            | 39.2 to 40.4 dB  | MISSING dB     | ss_cold            | extracted OTA |
+| Gain at full scale, every sample            | 39.2 to 40.4 dB  | incomplete     | two runs stopped | extracted OTA |
 | Wake-up to 1 %                              | 50 us            | 45.0 us        | ss_hot             | extracted OTA |
-| Wake-up after the longer reset, every sample | 50 us, pending   | MISSING us     | MISSING            | extracted OTA |
+| Wake-up after the longer reset, every sample | 50 us, pending   | incomplete     | two runs stopped | extracted OTA |
 | Gain read after wake-up                     | 39.2 to 40.4 dB  | 39.81 to 39.91 dB | ss_hot, ff_hot     | extracted OTA |
 | Gain read in the second of two windows      | 39.2 to 40.4 dB  | 39.90 dB       | tt                 | extracted OTA |
 | Active power                                | 60 uW            | 46.0 uW        | tt                 | extracted OTA |
@@ -222,12 +222,12 @@ ten fixed-seed samples at each corner.
 | Test-mode gain less normal gain             | 0.5 dB           | 0.27 dB        | ff_hot             | extracted OTA |
 | Phase margin, differential loop             | 45 deg           | 88.3 deg       | ff_hot             | extracted OTA |
 | Phase margin, common-mode loop (ATEST load) | 45 deg           | 48.4 deg       | ff_hot             | extracted OTA |
-| Ripple peak at rest, every sample           | 2 mV (goal 1), pending | MISSING mV     | MISSING            | extracted OTA |
+| Ripple peak at rest, every sample           | 2 mV (goal 1), pending | incomplete     | two runs stopped | extracted OTA |
 | Square-wave part of that ripple             | none             | 0.20 mV        | ff_hot sample 6    | extracted OTA |
 | Ripple peak at full scale                   | 2 mV, pending    | 49.1 mV        | tt                 | extracted OTA |
-| Ripple peak at full scale, every sample     | 2 mV, pending    | MISSING mV     | ss_coldMISSING     | extracted OTA |
+| Ripple peak at full scale, every sample     | 2 mV, pending    | incomplete     | two runs stopped | extracted OTA |
 | Square-wave part at full scale              | none             | 0.21 mV        | ss_cold sample 6   | extracted OTA |
-| Loop convergence, every sample              | 1                | MISSING        | MISSING            | extracted OTA |
+| Loop convergence, every sample              | 1                | incomplete     | two runs stopped | extracted OTA |
 | Integrator rate over 4 Cs/Cint              | 0.7 to 1.3       | 0.98 to 0.99   | ff_hot, ss_cold    | schematic     |
 | Phase margin, integrator CMFB               | 45 deg           | 55.1 deg       | ff_hot             | schematic     |
 | Gm4 over the input pair's gm                | 0.0167           | 0.0144         | ss_hot             | extracted OTA |
