@@ -163,8 +163,10 @@ Bias test current over I0/4 (sch.)            0.98 to 1.02         0.988 to 1.00
 Input resistance, each input, 1/(4 f Cin)     none                 250 (calculated)  n/a             n/a               kohm
 ============================================  ===================  ================  ==============  ================  =======
 
-The rows marked sch. hold no part of fes_ota, so run R1 simulates their
-schematics. A mismatch sample of R2 draws over the schematic's device
+In run R1 two sample runs at ss_cold of each of the offset, gain and
+wake_release decks stopped (design notes, section 3.16), so the rows that
+read them show not run in the extracted column. The rows marked sch. hold
+no part of fes_ota, so run R1 simulates their schematics. A mismatch sample of R2 draws over the schematic's device
 list, so its samples are other devices than those of R1, and only the
 sets compare. The model's column comes from its nominal runs at each
 corner (gain, noise, offset of nominal devices, wake-up, time constant,
