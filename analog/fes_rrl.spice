@@ -2,7 +2,7 @@
 * fes_rrl.spice   ripple-reduction loop integrator
 * ----------------------------------------------------------------
 
-.subckt fes_rrl VDD VSS OUTP OUTN CRP CRN VBP VBN P1 P1B P2 P2B RRLEN PD
+.subckt fes_rrl VDD VSS OUTP OUTN CRPO CRNO VBP VBN P1 P1B P2 P2B RRLEN PD
 
 * ----------------------------------------------------------------
 * Control
@@ -249,5 +249,18 @@ CWLB  LB    VSS 3f
 CWDP  D3P   VSS 3f
 CWDN  D3N   VSS 3f
 CWRF  REF   VSS 5f
+
+* ----------------------------------------------------------------
+* Output filter to Gm4
+* ----------------------------------------------------------------
+* The chopper-edge step passes Cs every edge, so CRP-CRN carries a few mV
+* at the chopper frequency in step with the phases. Gm4 and CHmid turned
+* that into a DC shift of about 1 % at full scale, which appeared when
+* RRLEN rose and held the wake-up past 50 us. 1 Mohm a side into 2.5 pF
+* across the outputs puts a 32 kHz pole there, against a loop crossover
+* near 16 kHz.
+XRFP  CRP CRPO VSS rppd w=0.5u l=1920u
+XRFN  CRN CRNO VSS rppd w=0.5u l=1920u
+XCFO  CRPO CRNO cap_cmim w=41u l=41u
 
 .ends fes_rrl

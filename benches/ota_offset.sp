@@ -68,6 +68,11 @@ cldn   outn 0 2p
 .control
 set num_threads=1
 
+* When Newton, gmin and source stepping fail, ngspice falls back to a
+* transient from power-up, by default 10 us long. The held decks' slowest
+* time constant is 1 ms, so the fallback runs 20 ms.
+optran 1 1 1 10u 20m 0
+
 * The input offset is the differential gate voltage for zero output:
 * vos = vod/A0 - vid, with A0 from a 0.1 Hz point at the same bias.
 op
@@ -84,6 +89,45 @@ let a0_db = db(a0)
 echo "a0_db = $&a0_db"
 echo "vos_ota_mv = $&vos_ota_mv"
 echo "vos_ota_abs_mv = $&vos_ota_abs_mv"
+
+* Where the operating point is reached only by the transient fallback,
+* its transient must have settled. The point is checked against the end of
+* a held transient that starts from it: 20 ms is twenty times the slowest
+* time constant (100 Mohm into Cin, 10 Gohm across Cfb), so a point that is
+* no DC solution drifts off. op_shift_uv is the offset read at the end
+* with the same A0, less the offset read at the point. op_drift_mv is the
+* largest move of a node. The outputs hang on 10 Gohm, where the solver's
+* current tolerance of 1 pA leaves them a few mV, which moves the offset
+* by a few tenths of a uV.
+tran 10u 20m 0 500u
+let n_end = length(time) - 1
+let vod_end = v(outp)[n_end] - v(outn)[n_end]
+let vid_end = v(inpg)[n_end] - v(inn)[n_end]
+let vos_end_mv = 1e3*(vod_end/ac1.a0 - vid_end)
+let op_shift_uv = 1e3*abs(vos_end_mv - ac1.vos_ota_mv)
+let op_drift_mv = 1e3*abs(v(outp)[n_end] - op1.v(outp))
+let d_node = 1e3*abs(v(outn)[n_end] - op1.v(outn))
+if d_node > op_drift_mv
+  let op_drift_mv = d_node
+end
+let d_node = 1e3*abs(v(inpg)[n_end] - op1.v(inpg))
+if d_node > op_drift_mv
+  let op_drift_mv = d_node
+end
+let d_node = 1e3*abs(v(inn)[n_end] - op1.v(inn))
+if d_node > op_drift_mv
+  let op_drift_mv = d_node
+end
+let d_node = 1e3*abs(v(vbp)[n_end] - op1.v(vbp))
+if d_node > op_drift_mv
+  let op_drift_mv = d_node
+end
+let d_node = 1e3*abs(v(vbn)[n_end] - op1.v(vbn))
+if d_node > op_drift_mv
+  let op_drift_mv = d_node
+end
+echo "op_shift_uv = $&op_shift_uv"
+echo "op_drift_mv = $&op_drift_mv"
 .endc
 
 .end

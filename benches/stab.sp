@@ -52,11 +52,18 @@ cloadn outn  0 2p
 catest atest 0 10p
 ratest atest 0 1meg
 
-* The default 100 Newton steps leave the held operating point to the
-* transient fallback at ff_hot. With 1000 it converges in DC.
-.option itl1=1000
+* 1000 Newton steps in place of 100, and 1 Tohm from every node to ground,
+* a stand-in for the junction leakage that the kit's PSP models leave out
+* (design notes 3.16). Without the shunts the transient fallback at ff_hot
+* failed once the loop's output filter was in place.
+.option itl1=1000 rshunt=1e12
 
 .control
+* Where Newton, gmin and source stepping fail (ff_hot), ngspice falls back
+* to a transient from power-up, 10 us long by default, which leaves the
+* summing nodes far from their level: their time constant is 1 ms. Ten of
+* them settle the point to a fraction of a mV.
+optran 1 1 1 5u 10m 0
 ac dec 40 100 100meg
 let loop_dm = -(v(outp) - v(outn))/(v(outp_fb) - v(outn_fb))
 let dm_db = db(loop_dm)
@@ -84,5 +91,35 @@ let ugf_cm_khz = ugf_cm/1e3
 let a_loop_cm_db = cm_db[0]
 
 print a_loop_cm_db ugf_cm_khz pm_cm_deg
+
+* The held point is checked against the end of a held transient of 20 ms,
+* twenty times the slowest time constant (100 Mohm into Cin). Its first
+* point is the operating point. op_drift_mv is the largest move of the
+* nodes that set the loops' small-signal point: the output and
+* summing-node common modes, VBP and VBN. The differences OUTP-OUTN and
+* SP-SN hang on 10 Gohm, where the solver's 1 pA current tolerance leaves
+* them some mV; their largest move is printed as op_dm_drift_mv.
+tran 10u 20m 0 500u
+let n_end = length(time) - 1
+let op_drift_mv = 1e3*abs(v(outp)[n_end] + v(outn)[n_end] - v(outp)[0] - v(outn)[0])/2
+let d_node = 1e3*abs(v(sp)[n_end] + v(sn)[n_end] - v(sp)[0] - v(sn)[0])/2
+if d_node > op_drift_mv
+  let op_drift_mv = d_node
+end
+let d_node = 1e3*abs(v(vbp)[n_end] - v(vbp)[0])
+if d_node > op_drift_mv
+  let op_drift_mv = d_node
+end
+let d_node = 1e3*abs(v(vbn)[n_end] - v(vbn)[0])
+if d_node > op_drift_mv
+  let op_drift_mv = d_node
+end
+let op_dm_drift_mv = 1e3*abs(v(outp)[n_end] - v(outn)[n_end] - v(outp)[0] + v(outn)[0])
+let d_node = 1e3*abs(v(sp)[n_end] - v(sn)[n_end] - v(sp)[0] + v(sn)[0])
+if d_node > op_dm_drift_mv
+  let op_dm_drift_mv = d_node
+end
+echo "op_drift_mv = $&op_drift_mv"
+echo "op_dm_drift_mv = $&op_dm_drift_mv"
 .endc
 .end

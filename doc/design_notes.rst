@@ -419,7 +419,19 @@ Every figure moved by less than a tenth of its margin except the test
 gain's delta_db, which moved by 0.034 dB against a tenth of 0.033 dB. At
 1e-3, though, two of ten samples at ss_cold stopped in their power-down
 operating point (note 3.16), so every whole-IP deck went back to 1e-4 and
-the whole run is over its budget (README, section 4).
+the whole run of commit f4b6056 took 222 CPU-minutes.
+
+With the shunt of note 3.16 no run stopped at 1e-3, and the decks offset,
+offset_duty, gain, wake, wake_release, window and testgain went back to
+it. Ten samples of the offset deck at ss_cold (``signoff sim``, extracted
+OTA, the loop without its output filter, 1 Tohm shunt) read at 1e-3
+against 1e-4: vos_uv moved by at most 0.024 uV, ripple_rest_mv by at most
+0.10 mV (2.397 to 2.493 mV in the worst sample) and convergence by at most
+0.004, and the ten runs took 551 against 947 CPU-seconds. At tt the
+test gain's delta_db read 0.1729 dB against 0.1730 dB at 1e-4 in the
+sign-off run of f4b6056, the gain 39.91 dB and the wake-up 41.6 us at both.
+The power deck keeps 1e-4, because its power-down current read 16.5 nA
+against 14.0 nA.
 
 3.14 Held AC decks fell back to a transient operating point
 -----------------------------------------------------------
@@ -440,6 +452,40 @@ extracted OTA, the loop in place), so the fallback's point was not the
 DC one. The ota_offset deck still falls back in three samples at ff_hot
 (3, 5 and 9 of the sign-off run), and a second op seeded by the first
 fell back as well. It stays on the pending list.
+
+ngspice's fallback is a transient from power-up of 10 us by default,
+while the held decks' slowest time constant is 1 ms (100 Mohm into Cin).
+The ota_offset deck now ends with a held transient of 20 ms that starts
+from its operating point. From the fallback's point of samples 3, 5 and 9
+at ff_hot the outputs moved by 284 mV to 296 mV, so that point was no DC
+solution. With the fallback made 20 ms long (``optran 1 1 1 10u 20m 0``)
+the three samples moved by at most 1.4 mV, and the OTA offset read at the
+end of the transient with the same A0 differs from that read at the point
+by at most 0.12 uV over the forty samples (row ota_offset_point, at most
+25 uV; ``signoff sim ... ota_offset --samples 10``, extracted OTA). The
+offset of the three samples read -0.160, 0.198 and 0.430 mV against
+-0.158, 0.201 and 0.433 mV on the short fallback. The outputs hang on
+10 Gohm, where ngspice's current tolerance of 1 pA leaves them a few mV
+even on a point that converged in DC (up to 1.9 mV over the samples),
+which is why the row reads the offset and not the node voltages. The
+forty runs take 16 CPU-minutes against 8.
+
+The stab deck now ends with the same held transient, whose first point is
+the operating point. Its row stab_point reads the largest move of the
+output and summing-node common modes, VBP and VBN, which set the loops'
+small-signal point: 0.07 mV at tt, where the point converges in DC. The
+differences OUTP-OUTN and SP-SN hang on 10 Gohm and move by some mV
+there, as in the ota_offset deck. At ff_hot, with the loop's output filter
+in place, the point converges only by the fallback, and without the
+1 Tohm shunts of note 3.16 the fallback failed as well. On the 10 us
+fallback the summing nodes sat at 0.70 V against 0.41 V at the end of the
+held transient, a move of 290 mV; a second op from the end of the
+transient and a nodeset of the summing nodes at 0.41 V fell back alike.
+The fallback now runs 10 ms in steps of 5 us (``optran 1 1 1 5u 10m 0``;
+steps of 1 us took four times as long), and the point moves by 0.0001 mV
+over the held transient. The margins read there are 88.3 and 48.4
+degrees, against 88.2 and 48.5 on the unsettled point. The deck takes
+5.5 CPU-minutes at ff_hot, where each of its three analyses falls back.
 
 3.15 Low end of the held noise density
 --------------------------------------
@@ -481,6 +527,26 @@ operating point failed at ff_hot as well. The series resistor of note 9.5
 stopped gain runs at the same edge. The cause is not isolated. Without the
 filter, 64 runs of the offset, gain and wake_release decks went through
 that edge.
+
+The cause was found in the stopped offset run (ss_cold sample 4 of the
+sign-off run of f4b6056, saved to 71 us): at the last accepted point the
+node between the two NMOS of fes_clkgen's NAND stack (c1_x) sat at
+-0.14 V, with both devices off, and the power-down failures named bias
+nodes as singular. The kit's PSP models add no conductance across their
+junctions, and ngspice's gmin (1e-11 tried) did not reach them, so at
+-40 C the inner node of an off stack is held by leakage of femtoamperes
+and the matrix is nearly singular. ``.option rshunt`` puts a resistor
+from every node to ground, a stand-in for that leakage. With 1 Tohm the
+stopped offset run went past the 70 us edge (so did 10 Tohm and 100 Tohm,
+not 1,000 Tohm), and the four power-down operating points of gain and
+wake_release samples 1 and 9 converged (so did 10 Tohm, not 100 Tohm).
+The whole-IP transient decks now carry 1 Tohm; the noise deck does not,
+since the shunts would add their noise. Ten samples of the offset deck at
+ss_cold at 1e-4 with the shunt read vos_uv within 0.006 uV and
+ripple_rest_mv within 0.005 mV of the sign-off run of f4b6056, and the two
+samples that stopped there ran. With the shunt, reltol 1e-3 and the
+loop's output filter of note 9.7 back in place, all thirty runs of the
+offset, gain and wake_release decks at ss_cold (ten samples each) ran.
 
 4. Sequencer
 ============
@@ -980,3 +1046,14 @@ stands on the pending list with these three attempts. A blanking of Cs
 around each chopper edge, or a hold of CRP and CRN that updates once a
 period, would remove the chopper-frequency part at its source and is the
 next step.
+
+The stops came from floating nodes of off stacks and were cured by a
+shunt in the decks (note 3.16), so the filter is back in fes_rrl as the
+fourth attempt. With it, ten samples at ss_cold read 41.0 us to 43.0 us
+(``signoff sim signoff/feschop.toml wake_release --corner ss_cold
+--samples 10``, extracted OTA, reltol 1e-3, 1 Tohm shunt), and the row is
+met. The gain at ss_cold read 39.81 dB against 39.86 dB without the
+filter (sign-off run of f4b6056), the ripple at rest of the worst sample
+there 2.41 mV against 2.49 mV without it at the same tolerance, the integrator's rate over its design value 0.93 to 0.96 over the
+corners (rrl_loop, schematic) and the noise at ff_hot 21.23 nV/rtHz
+against 21.19.

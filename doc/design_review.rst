@@ -514,9 +514,33 @@ named; design notes give the scratch runs.
    * - Held AC operating points by transient fallback
      - 1000 Newton iterations, and a seeding op in the noise deck (design
        note 3.14).
-     - noise, stab and rrl_stab: no transient fallback in the sign-off
-       run's logs of these decks. ota_offset falls back in three samples
-       at ff_hot, and stays on the pending list.
+     - noise and rrl_stab: the analyses converge in DC. ota_offset and
+       stab: see the two cases below.
+   * - ota_offset's fallback point unsettled
+     - The fallback runs 20 ms in place of 10 us; a held transient of
+       20 ms from the point ends the deck (design note 3.14).
+     - ota_offset, forty samples: the offset read at the end of the
+       transient within 0.12 uV of that read at the point (row
+       ota_offset_point, 25 uV at most), where the short fallback's points
+       moved by 284 mV to 296 mV.
+   * - stab's point at ff_hot by the transient fallback
+     - With the loop's output filter the point falls back at ff_hot; the
+       fallback runs 10 ms and a held transient of 20 ms ends the deck
+       (design note 3.14).
+     - stab, ff_hot: the common modes, VBP and VBN move by 0.0001 mV over
+       the held transient (row stab_point, 1 mV at most), where the summing
+       nodes moved by 290 mV from the 10 us fallback's point.
+   * - Sample runs stopped on floating nodes
+     - 1 Tohm from every node to ground in the whole-IP transient decks,
+       a stand-in for the junction leakage that the kit's PSP models leave
+       out (design note 3.16).
+     - offset, gain and wake_release, ss_cold, ten samples each: thirty of
+       thirty ran, where six of thirty stopped.
+   * - Whole run over its CPU budget
+     - reltol 1e-3 in the whole-IP transient decks but power (design note
+       3.13).
+     - offset, ss_cold, ten samples: 551 against 947 CPU-seconds, offsets
+       within 0.024 uV.
    * - Noise curve titled as the amplifier's below 10 kHz
      - The plot marks the bench's band and fits the held OTA's white and
        1/f noise (design note 3.15).
