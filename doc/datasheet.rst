@@ -103,7 +103,7 @@ below.
 Run   What was run
 ====  ==========================================================================================
 R1    ``signoff run signoff/feschop.toml`` and ``signoff/fes_ota.toml`` in ``.ci/run`` on a clean
-      clone, commit f4b6056, 2026-12-26: every row on the extracted fes_ota with the other
+      clone, commit 9f81ad6, 2026-12-26: every row on the extracted fes_ota with the other
       blocks, fes_rrl included, as schematics
 R2    ``signoff sim signoff/feschop.toml`` with the benches of R1 and ``--schematic``: the same
       benches with fes_ota as its schematic, not run for this commit, so its column reads
@@ -124,37 +124,37 @@ corner. The schematic column shows what the drawn OTA core costs.
 ============================================  ===================  ================  ==============  ================  =======
 Parameter                                     Limit                Extracted (R1)    Schematic (R2)  Model (R3)        Unit
 ============================================  ===================  ================  ==============  ================  =======
-Closed-loop gain at +/-5 mV                   39.2 to 40.4         39.83 to 39.92    not run         39.77 to 39.86    dB
-Model gain less transistors' gain             0.3 max              n/a               n/a             0.0553 to 0.0590  dB
-Gain at full scale, every sample, ss_cold     39.2 to 40.4         not run           not run         n/a               dB
+Closed-loop gain at +/-5 mV                   39.2 to 40.4         39.77 to 39.89    not run         39.77 to 39.86    dB
+Model gain less transistors' gain             0.3 max              n/a               n/a             0.0096 to 0.0237  dB
+Gain at full scale, every sample, ss_cold     39.2 to 40.4         39.79 to 39.82    not run         n/a               dB
 Full-scale nonlinearity, tt                   none                 not run           not run         0.0061 (R4)       % of FS
-Input white noise, folded                     40 max (25 stretch)  18.7 to 23.8      not run         18.7 to 23.7      nV/rtHz
+Input white noise, folded                     40 max (25 stretch)  18.8 to 23.8      not run         18.7 to 23.7      nV/rtHz
 Input noise, 0.1 Hz to 10 Hz, tt              none                 not run           not run         62.7 (R4)         nV rms
 Input noise of Gm4, in the above              none                 n/a               n/a             1.28 to 1.62      nV/rtHz
-Residual input offset, every sample           50 max (10 stretch)  not run           not run         n/a               uV
+Residual input offset, every sample           50 max (10 stretch)  2.73              not run         n/a               uV
 Residual offset, nominal devices              none                 n/a               n/a             -0.78 to -0.32    uV
-Residual offset, CLK duty 50.4 %, tt          50 max               2.87              not run         n/a               uV
+Residual offset, CLK duty 50.4 %, tt          50 max               1.54              not run         n/a               uV
 OTA input offset, every sample                2.5 max              0.56              not run         n/a               mV
-Ripple peak at rest, every sample             2 max (pending)      not run           not run         n/a               mV
-Square-wave ripple at rest, every sample      none                 0.20              not run         0.43              mV
+Ripple peak at rest, every sample             2 max (pending)      2.76              not run         n/a               mV
+Square-wave ripple at rest, every sample      none                 0.24              not run         1.48              mV
 Ripple before the loop, every sample          none                 n/a               n/a             76.8              mV
-Ripple peak at full scale                     2 max (pending)      46.4 to 49.1      not run         n/a               mV
-Square-wave ripple at full scale              none                 0.21              not run         n/a               mV
-Loop convergence, every sample                1 max                not run           not run         n/a
-Loop time constant                            1.3 max (budget)     n/a               n/a             0.77 to 1.00      periods
-Integrator rate over 4 Cs/Cint (sch.)         0.7 to 1.3           0.98 to 0.99      n/a             n/a
-Integrator CMFB phase margin (sch.)           45 min               55.1 to 64.3      n/a             n/a               deg
+Ripple peak at full scale                     2 max (pending)      44.9 to 47.5      not run         n/a               mV
+Square-wave ripple at full scale              none                 0.28              not run         n/a               mV
+Loop convergence, every sample                1 max                0.18              not run         n/a
+Loop time constant                            1.3 max (budget)     n/a               n/a             0.88 to 1.28      periods
+Integrator rate over 4 Cs/Cint (sch.)         0.7 to 1.3           0.93 to 0.96      n/a             n/a
+Integrator CMFB phase margin (sch.)           45 min               53.2 to 62.5      n/a             n/a               deg
 Gm4 over the input pair's gm                  0.0167 max           0.0137 to 0.0144  not run         n/a
 Swing beyond full scale and ripple            0 min                n/a               n/a             21                mV
 OTA open-loop gain, choppers held             72 min               73.4 to 81.3      not run         n/a               dB
-Wake-up to 1 %, 5 mV input                    50 max               39.0 to 45.0      not run         37.1 to 42.0      us
-Wake-up, longer reset, every sample, ss_cold  50 max (pending)     not run           not run         n/a               us
-Gain read after wake-up                       39.2 to 40.4         39.81 to 39.91    not run         n/a               dB
-Gain read in the second window, tt            39.2 to 40.4         39.90             not run         n/a               dB
+Wake-up to 1 %, 5 mV input                    50 max               37.6 to 42.6      not run         37.1 to 42.0      us
+Wake-up, longer reset, every sample, ss_cold  50 max               41.0 to 43.0      not run         n/a               us
+Gain read after wake-up                       39.2 to 40.4         39.77 to 39.89    not run         n/a               dB
+Gain read in the second window, tt            39.2 to 40.4         39.87             not run         n/a               dB
 Active power, tt                              60 max               46.0              not run         46.0              uW
 Loop and Gm4 power, tt                        none                 n/a               n/a             3.45              uW
 Input-pair gm over its typical value          0.75 to 1.25         0.87 to 1.16      not run         n/a
-Test-mode gain less normal gain               0.5 max              0.17 to 0.27      not run         n/a               dB
+Test-mode gain less normal gain               0.5 max              0.27 to 0.33      not run         n/a               dB
 Phase margin, differential loop               45 min               88.3 to 90.3      not run         n/a               deg
 Phase margin, common-mode loop, ATEST load    45 min               48.4 to 60.5      not run         n/a               deg
 Reference start-up (sch.)                     10 max               0.17 to 2.28      n/a             n/a               us
@@ -163,17 +163,13 @@ Bias test current over I0/4 (sch.)            0.98 to 1.02         0.988 to 1.00
 Input resistance, each input, 1/(4 f Cin)     none                 250 (calculated)  n/a             n/a               kohm
 ============================================  ===================  ================  ==============  ================  =======
 
-In run R1 two sample runs at ss_cold of each of the offset, gain and
-wake_release decks stopped (design notes, section 3.16), so the rows that
-read them show not run in the extracted column. The rows marked sch. hold
-no part of fes_ota, so run R1 simulates their schematics. A mismatch sample of R2 draws over the schematic's device
+The rows marked sch. hold no part of fes_ota, so run R1 simulates their
+schematics. A mismatch sample of R2 draws over the schematic's device
 list, so its samples are other devices than those of R1, and only the
 sets compare. The model's column comes from its nominal runs at each
 corner (gain, noise, offset of nominal devices, wake-up, time constant,
 power) and its sample runs (ripple, swing), and the nonlinearity and the
-0.1 Hz to 10 Hz noise come from run R4, which predates the loop. The
-wake-up row of the samples, met before the loop, is open with the loop
-(design notes, section 9.7).
+0.1 Hz to 10 Hz noise come from run R4, which predates the loop.
 
 The ripple-reduction loop removes the offset's square wave at the output.
 What it leaves is listed as the square-wave part, half the difference of
@@ -184,8 +180,8 @@ on the chopper phases can reach. At full scale the glitch is Cfb's charge
 shared with the 2 pF load when CHfb moves its bottom plate, and at rest it
 varies from sample to sample. Both ripple-peak rows stay open on the
 project's pending list with their best figures. The loop is released by
-RRLEN two periods after each wake reset, and its time constant is about
-one chopper period at every corner. Its convergence row reads the square-wave
+RRLEN two periods after each wake reset, and its time constant is 0.9
+to 1.3 chopper periods over the corners (run R3, model). Its convergence row reads the square-wave
 ripple six periods after RRLEN over half of it three periods after plus
 1 mV.
 
@@ -199,7 +195,7 @@ each corner (run R1, extracted OTA, ``make plots``), with the folded white
 level dashed and the held OTA's white and 1/f noise dotted. Below about
 300 Hz the bench's 100 Mohm paths from the summing nodes to VCMI set the
 curve, and up to a few kHz a white current into the summing nodes rises
-as 1/f^2. The held OTA's own 1/f corner is about 13 kHz to 15 kHz, below the 100 kHz
+as 1/f^2. The held OTA's own 1/f corner is about 14 kHz to 16 kHz, below the 100 kHz
 chopper.
 
 .. image:: noise_density.png
@@ -220,7 +216,19 @@ injection, which it reads higher than the transistors' square-wave part.
 
 ::
 
-  not printed: two offset runs of the sign-off run stopped, so the comparison had no complete set
+  corner    set                 samples  worst (mV)  spread (mV)
+  ff_hot    offset, at rest          10       2.756        2.299
+  ff_hot    model, after RRL         10       0.532        0.448
+  ff_hot    model, before RRL        10      76.815       70.386
+  ss_cold   offset, at rest          10       2.406        1.816
+  ss_cold   model, after RRL         10       1.483        1.352
+  ss_cold   model, before RRL        10      63.758       58.228
+  ss_hot    offset, at rest          10       2.375        1.835
+  ss_hot    model, after RRL         10       0.939        0.743
+  ss_hot    model, before RRL        10      58.211       53.206
+  tt        offset, at rest          10       2.674        2.178
+  tt        model, after RRL         10       0.498        0.443
+  tt        model, before RRL        10      71.275       65.042
 
 The output swing is narrowest at ss_hot, where the OTA's incremental gain
 in closed loop falls by 1 % at +/-0.58 V to +/-0.63 V differential across the ten

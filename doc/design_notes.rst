@@ -1057,3 +1057,14 @@ filter (sign-off run of f4b6056), the ripple at rest of the worst sample
 there 2.41 mV against 2.49 mV without it at the same tolerance, the integrator's rate over its design value 0.93 to 0.96 over the
 corners (rrl_loop, schematic) and the noise at ff_hot 21.23 nV/rtHz
 against 21.19.
+
+In the sign-off run of commit 9f81ad6 the model's loop time constant,
+which takes the integrator's rate at fes_rrl's ports over the model
+bench's first periods, read 0.88 to 1.28 periods against at most 1.00
+before the filter (run of f4b6056). The filter's lag of about half a period
+lowers the rate read over those periods; the budget is 1.3. The test
+gain's delta_db read 0.27 to 0.33 dB over the corners against 0.17 to
+0.27 dB in the run of f4b6056, against its limit of 0.5 dB. At ff_hot it
+read 0.327 dB at reltol 1e-4 against 0.330 dB at 1e-3 (``signoff sim``,
+extracted OTA), so the move comes with the filter, not the tolerance;
+its path into the test-mode read is not isolated.

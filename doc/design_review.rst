@@ -535,12 +535,14 @@ named; design notes give the scratch runs.
        a stand-in for the junction leakage that the kit's PSP models leave
        out (design note 3.16).
      - offset, gain and wake_release, ss_cold, ten samples each: thirty of
-       thirty ran, where six of thirty stopped.
+       thirty ran, where six of thirty stopped; every run of the sign-off
+       run of 9f81ad6 gave its values.
    * - Whole run over its CPU budget
      - reltol 1e-3 in the whole-IP transient decks but power (design note
        3.13).
      - offset, ss_cold, ten samples: 551 against 947 CPU-seconds, offsets
-       within 0.024 uV.
+       within 0.024 uV. Whole ``.ci/run`` of 9f81ad6: 178 CPU-minutes and
+       26.1 minutes, from 222 and 31.5.
    * - Noise curve titled as the amplifier's below 10 kHz
      - The plot marks the bench's band and fits the held OTA's white and
        1/f noise (design note 3.15).

@@ -177,12 +177,9 @@ within 14 when no sequence runs.
 
 The figures below come from the sign-off runs `signoff run
 signoff/fes_ota.toml` and `signoff run signoff/feschop.toml` made by
-`.ci/run` on a clean clone on 2026-12-26 (commit f4b6056). fes_ota.toml
-ended in SIGNOFF PASS. feschop.toml ended in SIGNOFF FAIL, because two
-offset runs at ss_cold stopped on a short time step at the CLK edge at
-70 us and two gain and two wake_release runs at ss_cold stopped in their
-power-down operating point (design notes, section 3.16). Those rows read
-the runs that completed, and signoff/pending lists them. The Source column says what each row simulated
+`.ci/run` on a clean clone on 2026-12-26 (commit 9f81ad6). fes_ota.toml
+ended in SIGNOFF PASS and feschop.toml in SIGNOFF OPEN, with only the rows
+of signoff/pending open. The Source column says what each row simulated
 or measured:
 
 - extracted OTA: the whole amplifier, or fes_ota with fes_bias, with the
@@ -205,39 +202,41 @@ ten fixed-seed samples at each corner.
 |---------------------------------------------|------------------|----------------|--------------------|---------------|
 | Input white noise (choppers held, folded)   | 40 nV/rtHz (stretch 25) | 23.8 nV/rtHz   | ss_hot             | extracted OTA |
 | Input white noise at the typical corner     | none             | 20.2 nV/rtHz   | tt                 | extracted OTA |
-| Noise efficiency factor, vn sqrt(Itot / (UT 4kT)) | none             | 6.0            | tt                 | extracted OTA |
-| Residual input offset, every sample         | 50 uV (stretch 10) | incomplete     | two runs stopped | extracted OTA |
-| Residual offset, CLK duty 50.4 %            | 50 uV            | 2.87 uV        | tt sample 3        | extracted OTA |
+| Noise efficiency factor, vn sqrt(Itot / (UT 4kT)) | none             | 6.1            | tt                 | extracted OTA |
+| Residual input offset, every sample         | 50 uV (stretch 10) | 2.73 uV        | ss_hot sample 6    | extracted OTA |
+| Residual offset, CLK duty 50.4 %            | 50 uV            | 1.54 uV        | tt sample 10       | extracted OTA |
 | OTA input offset, every sample, fes_bias bias | 2.5 mV           | 0.56 mV        | ss_cold sample 4   | extracted OTA |
+| That offset after a held transient, change  | 25 uV            | 0.12 uV        | ss_hot sample 10   | extracted OTA |
 | OTA open-loop gain                          | 72 dB            | 73.4 dB        | ff_hot             | extracted OTA |
-| Closed-loop gain at +/-5 mV                 | 39.2 to 40.4 dB  | 39.83 to 39.92 dB | ss_hot, ff_hot     | extracted OTA |
-| Gain at full scale, every sample            | 39.2 to 40.4 dB  | incomplete     | two runs stopped | extracted OTA |
-| Wake-up to 1 %                              | 50 us            | 45.0 us        | ss_hot             | extracted OTA |
-| Wake-up after the longer reset, every sample | 50 us, pending   | incomplete     | two runs stopped | extracted OTA |
-| Gain read after wake-up                     | 39.2 to 40.4 dB  | 39.81 to 39.91 dB | ss_hot, ff_hot     | extracted OTA |
-| Gain read in the second of two windows      | 39.2 to 40.4 dB  | 39.90 dB       | tt                 | extracted OTA |
+| Closed-loop gain at +/-5 mV                 | 39.2 to 40.4 dB  | 39.77 to 39.89 dB | ss_hot, ff_hot     | extracted OTA |
+| Gain at full scale, every sample            | 39.2 to 40.4 dB  | 39.79 to 39.82 dB | ss_cold            | extracted OTA |
+| Wake-up to 1 %                              | 50 us            | 42.6 us        | ss_hot             | extracted OTA |
+| Wake-up after the longer reset, every sample | 50 us            | 43.0 us        | ss_cold sample 5   | extracted OTA |
+| Gain read after wake-up                     | 39.2 to 40.4 dB  | 39.77 to 39.89 dB | ss_hot, ff_hot     | extracted OTA |
+| Gain read in the second of two windows      | 39.2 to 40.4 dB  | 39.87 dB       | tt                 | extracted OTA |
 | Active power                                | 60 uW            | 46.0 uW        | tt                 | extracted OTA |
 | Power-down current of the whole IP          | 50 nA (plan's aim at tt) | 14 nA          | tt                 | extracted OTA |
 | Input-pair gm over its typical value        | 0.75 to 1.25     | 0.87 to 1.16   | ss_hot, ff_hot     | extracted OTA |
-| Test-mode gain less normal gain             | 0.5 dB           | 0.27 dB        | ff_hot             | extracted OTA |
+| Test-mode gain less normal gain             | 0.5 dB           | 0.33 dB        | ff_hot             | extracted OTA |
 | Phase margin, differential loop             | 45 deg           | 88.3 deg       | ff_hot             | extracted OTA |
 | Phase margin, common-mode loop (ATEST load) | 45 deg           | 48.4 deg       | ff_hot             | extracted OTA |
-| Ripple peak at rest, every sample           | 2 mV (goal 1), pending | incomplete     | two runs stopped | extracted OTA |
-| Square-wave part of that ripple             | none             | 0.20 mV        | ff_hot sample 6    | extracted OTA |
-| Ripple peak at full scale                   | 2 mV, pending    | 49.1 mV        | tt                 | extracted OTA |
-| Ripple peak at full scale, every sample     | 2 mV, pending    | incomplete     | two runs stopped | extracted OTA |
-| Square-wave part at full scale              | none             | 0.21 mV        | ss_cold sample 6   | extracted OTA |
-| Loop convergence, every sample              | 1                | incomplete     | two runs stopped | extracted OTA |
-| Integrator rate over 4 Cs/Cint              | 0.7 to 1.3       | 0.98 to 0.99   | ff_hot, ss_cold    | schematic     |
-| Phase margin, integrator CMFB               | 45 deg           | 55.1 deg       | ff_hot             | schematic     |
+| Loop bench point, move over a held transient | 1 mV             | 0.4997 mV      | ss_cold            | extracted OTA |
+| Ripple peak at rest, every sample           | 2 mV (goal 1), pending | 2.76 mV        | ff_hot sample 3    | extracted OTA |
+| Square-wave part of that ripple             | none             | 0.24 mV        | ss_hot sample 10   | extracted OTA |
+| Ripple peak at full scale                   | 2 mV, pending    | 47.5 mV        | tt                 | extracted OTA |
+| Ripple peak at full scale, every sample     | 2 mV, pending    | 49.2 mV        | ss_cold sample 3   | extracted OTA |
+| Square-wave part at full scale              | none             | 0.28 mV        | ss_cold sample 10  | extracted OTA |
+| Loop convergence, every sample              | 1                | 0.18           | ss_hot sample 10   | extracted OTA |
+| Integrator rate over 4 Cs/Cint              | 0.7 to 1.3       | 0.93 to 0.96   | ss_hot, ff_hot     | schematic     |
+| Phase margin, integrator CMFB               | 45 deg           | 53.2 deg       | ff_hot             | schematic     |
 | Gm4 over the input pair's gm                | 0.0167           | 0.0144         | ss_hot             | extracted OTA |
 | Loop and Gm4 current                        | 3 uA (plan's budget at tt) | 2.87 uA        | tt                 | model         |
-| Loop time constant                          | 1.3 periods (budget) | 1.00 periods   | ss_hot             | model         |
+| Loop time constant                          | 1.3 periods (budget) | 1.28 periods   | ss_hot             | model         |
 | Input noise of Gm4                          | none             | 1.62 nV/rtHz   | ss_hot             | model         |
-| Model gain less the transistors' gain       | 0.3 dB           | 0.0590 dB      | ss_hot             | model         |
+| Model gain less the transistors' gain       | 0.3 dB           | 0.0237 dB      | ff_hot             | model         |
 | Model closed-loop gain                      | 39.2 to 40.4 dB  | 39.77 to 39.86 dB | ss_hot, ff_hot     | model         |
 | Swing left beyond full scale and the model's uncorrected ripple, every sample | 0 V              | 21 mV          | ss_hot sample 10   | model         |
-| Model ripple after the loop, every sample   | none             | 0.43 mV        | ss_cold sample 6   | model         |
+| Model ripple after the loop, every sample   | none             | 1.48 mV        | ss_cold sample 6   | model         |
 | Reference start-up                          | 10 us            | 2.3 us         | ss_cold            | schematic     |
 | CHin on-resistance at 0.54 V                | 2 kohm           | 1.52 kohm      | ss_cold            | schematic     |
 | Bias test current over I0/4 (ATEST load)    | 0.98 to 1.02     | 0.988 to 1.000 | ss_hot, ff_hot     | schematic     |
@@ -251,21 +250,21 @@ ten fixed-seed samples at each corner.
 | Gate-level failures, codes 5 to 7 and sequences (77 cases) | 0                | 0              | none               | routed        |
 
 Every locked row is met at every corner, on the extracted OTA wherever the
-row holds fes_ota, and both stretch rows are met. The project's wake-up
-row of the samples is not met with the loop (design notes, section 9.7),
-and neither are the ripple rows at rest and at full scale. Their peak is a glitch in the first 0.3 us
-after each chopper edge, of one sign at both edges of a period, which a
-loop that demodulates on the chopper phases cannot reach, while the
-square-wave part that the loop removes reads 0.20 mV at rest and
-0.21 mV at full scale. Both rows stand on signoff/pending with three
-recorded attempts each (design notes, sections 9.5 and 9.6), and so does
-the wake-up row. The ripple
-goal of 1 mV at rest is printed as a stretch row and is missed by the
-same glitch. The noise efficiency factor takes vn from the noise bench and
-Itot = 38.30 uA from the power bench at tt, with UT and 4kT at 27 C. The
-setup slack is that of the 5 ns bound on PD and TSTB to the registers,
-the tightest path of a 10 us clock. The four planted faults of the
-amplifier (cmfb_gain, cfb_two_units, strobe_level, rrl_phase) and the
+row holds fes_ota, and both stretch rows are met. The project's rows are
+met too, apart from the ripple rows at rest and at full scale. Their peak
+is a glitch in the first 0.3 us after each chopper edge, of one sign at
+both edges of a period, which a loop that demodulates on the chopper
+phases cannot reach, while the square-wave part that the loop removes
+reads 0.24 mV at rest and 0.28 mV at full scale. Both rows stand on
+signoff/pending with three recorded attempts each (design notes, sections
+9.5 and 9.6). The ripple goal of 1 mV at rest is printed as a stretch row
+and is missed by the same glitch. The held decks ota_offset and stab check
+their operating points against a held transient of 20 ms (design notes,
+section 3.14). The noise efficiency factor takes vn from the noise bench
+and Itot = 38.30 uA from the power bench at tt, with UT and 4kT at 27 C.
+The setup slack is that of the 5 ns bound on PD and TSTB to the
+registers, the tightest path of a 10 us clock. The four planted faults of
+the amplifier (cmfb_gain, cfb_two_units, strobe_level, rrl_phase) and the
 layout fault of the OTA (pair_finger) are caught. signoff/pending lists
 what is still open.
 
@@ -293,13 +292,14 @@ in the last run; design notes, section 5, gives each figure's range.
 | ss_bcs_cold   | ss  | 1.08 V | -40 C       | bcs               |
 | ff_wcs_hot    | ff  | 1.32 V | 85 C        | wcs               |
 
-The whole `.ci/run` of commit f4b6056 on a clean clone with an empty HOME
-took 31.5 minutes on 8 cores and 222 CPU-minutes (the user time of
-`time bash .ci/run`). This is over the 200 CPU-minutes that keep it within 120 minutes on 2 cores, about 117 minutes there, and stays open. The ripple-reduction loop lengthened every
-whole-IP transient by about a fifth. A reltol of 1e-3 saved about 40 %
-of each run but stopped two mismatch samples in their power-down
-operating point, so the decks keep 1e-4 (design notes, sections 3.13 and
-3.16). The previous whole run, of commit 91c39c8 before the loop, took
+The whole `.ci/run` of commit 9f81ad6 on a clean clone with an empty HOME
+took 26.1 minutes on 8 cores and 178 CPU-minutes (the user time of
+`time bash .ci/run`), under the 200 CPU-minutes that keep it within 120
+minutes on 2 cores. The ripple-reduction loop lengthened every whole-IP
+transient by about a fifth, and the whole-IP transient decks but the power
+deck now run at reltol 1e-3, which saved about 40 % of each run (design
+notes, section 3.13). The run of commit f4b6056, at 1e-4, took 31.5
+minutes and 222 CPU-minutes, and that of commit 91c39c8 before the loop
 26.2 minutes and 182 CPU-minutes.
 
 ## 5. Use
