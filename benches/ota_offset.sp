@@ -98,7 +98,7 @@ echo "vos_ota_abs_mv = $&vos_ota_abs_mv"
 * with the same A0, less the offset read at the point. op_drift_mv is the
 * largest move of a node. The outputs hang on 10 Gohm, where the solver's
 * current tolerance of 1 pA leaves them a few mV, which moves the offset
-* by a few tenths of a uV.
+* by at most about a tenth of a uV.
 tran 10u 20m 0 500u
 let n_end = length(time) - 1
 let vod_end = v(outp)[n_end] - v(outn)[n_end]
