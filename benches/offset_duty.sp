@@ -10,12 +10,9 @@ feschop residual offset bench at the CLK duty limit
 .param duty   = 0.504
 .param t_rel  = {2*tclk + 1n}
 .param t_stop = {12*tclk}
-* rshunt puts 1 Tohm from every node to ground, a stand-in for the
-* junction leakage that the kit's PSP models leave near zero at -40 C.
-* Without it the inner nodes of off stacks floated, and ss_cold sample
-* runs stopped in the power-down operating point or at a CLK edge.
-* reltol 1e-3 in place of the configuration's 1e-4 moves the figures by
-* under a tenth of their margins (design notes 3.13).
+* 1 Tohm from every node to ground stands in for the junction leakage
+* that the kit's models leave out (design notes 3.16). What reltol 1e-3
+* moves is listed in design notes 3.13.
 .option klu rshunt=1e12 reltol=1e-3
 .include benches/offset_run.inc
 .end

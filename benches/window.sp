@@ -33,12 +33,9 @@ vtsel tsel_src 0 0
 * KLU solves the extracted netlist in about 60 % of the time of the
 * default solver. Reads are whole-period averages, so the step may grow
 * to 200 ns between edges (offset moved under 0.02 uV at tt and ss_cold).
-* rshunt puts 1 Tohm from every node to ground, a stand-in for the
-* junction leakage that the kit's PSP models leave near zero at -40 C.
-* Without it the inner nodes of off stacks floated, and ss_cold sample
-* runs stopped in the power-down operating point or at a CLK edge.
-* reltol 1e-3 in place of the configuration's 1e-4 moves the figures by
-* under a tenth of their margins (design notes 3.13).
+* 1 Tohm from every node to ground stands in for the junction leakage
+* that the kit's models leave out (design notes 3.16). What reltol 1e-3
+* moves is listed in design notes 3.13.
 .option klu rshunt=1e12 reltol=1e-3
 .tran 10n {t_stop} 0 200n
 

@@ -473,7 +473,9 @@ forty runs take 16 CPU-minutes against 8.
 The stab deck now ends with the same held transient, whose first point is
 the operating point. Its row stab_point reads the largest move of the
 output and summing-node common modes, VBP and VBN, which set the loops'
-small-signal point: 0.07 mV at tt, where the point converges in DC. The
+small-signal point: 0.07 mV at tt, where the point converges in DC, and
+at most 0.50 mV (ss_cold) over the corners in the sign-off run of
+commit 9f81ad6. The
 differences OUTP-OUTN and SP-SN hang on 10 Gohm and move by some mV
 there, as in the ota_offset deck. At ff_hot, with the loop's output filter
 in place, the point converges only by the fallback, and without the
@@ -524,9 +526,9 @@ commits ed5d3af and a8c39c7, extracted OTA). It stopped at reltol 1e-3,
 5e-4 and 1e-4, with and without KLU and with 50 Newton iterations a step,
 and with the filter's resistors as one rppd device a side the stab deck's
 operating point failed at ff_hot as well. The series resistor of note 9.5
-stopped gain runs at the same edge. The cause is not isolated. Without the
-filter, 64 runs of the offset, gain and wake_release decks went through
-that edge.
+stopped gain runs at the same edge. The cause was not isolated then.
+Without the filter, 64 runs of the offset, gain and wake_release decks
+went through that edge.
 
 The cause was found in the stopped offset run (ss_cold sample 4 of the
 sign-off run of f4b6056, saved to 71 us): at the last accepted point the
@@ -665,10 +667,11 @@ reference current into slow devices, so ss_bcs_cold is taken where
 headroom is least. High resistance lowers the current against the leakage
 of fast devices, so ff_wcs_hot is taken where leakage is largest.
 
-All 35 runs completed and every row of the project met its limit at every
-crossing in the last run (commit a257d60, 2026-12-25, schematic). The range of each main
-figure over the five crossings is given in the table below (one run per
-bench and crossing, ten fixed-seed samples for the OTA offset).
+All 45 runs completed and every row of the project met its limit at every
+crossing in the last run (commit 1cc2d59, 2026-12-26, schematic, with the
+loop's benches rrl_loop and rrl_stab). The range of each main figure over
+the five crossings is given in the table below (one run per bench and
+crossing, ten fixed-seed samples for the OTA offset).
 
 ===========  ===============  ===============  =========  =========================
 Bench        Figure           Limit            Range      Worst at
@@ -679,18 +682,22 @@ bias_op      ipd_na           50 nA aim        0.02       ff_wcs_hot
                                                to 26.1
 startup      t_start_us       10 us            0.24       ss_cold_typ
                                                to 2.24
-ota_loop     pm_dm_deg        45 deg           90.5       ff_hot_low
-                                               to 93.4
+ota_loop     pm_dm_deg        45 deg           90.6       ff_hot_low
+                                               to 92.8
 ota_loop     pm_cm_deg        45 deg           68.5       ff_hot_low
-                                               to 80.3
-ota_loop     a0_db            72 dB            73.5       ff_hot_low
-                                               to 81.8
+                                               to 79.6
+ota_loop     a0_db            72 dB            73.2       ff_hot_low
+                                               to 80.7
 ota_offset   vos_ota_abs_mv   2.5 mV           at most    ff_cold_high
-                                               0.99
+                                               0.93
 inet_switch  ron_chin_ohm     2000 ohm         294        ss_cold_typ
                                                to 1523
 clkgen       t_nonoverlap_ns  above 0          2.57       ff_cold_high
                                                to 3.84
+rrl_loop     rate_ratio       0.7 to 1.3       0.917      ff_wcs_hot
+                                               to 0.971
+rrl_stab     pm_cm_deg        45 deg           55.9       ss_bcs_cold
+                                               to 59.8
 ===========  ===============  ===============  =========  =========================
 
 The first run of the crossings found the test copy of note 1.5 at 0.969
@@ -1054,9 +1061,10 @@ fourth attempt. With it, ten samples at ss_cold read 41.0 us to 43.0 us
 --samples 10``, extracted OTA, reltol 1e-3, 1 Tohm shunt), and the row is
 met. The gain at ss_cold read 39.81 dB against 39.86 dB without the
 filter (sign-off run of f4b6056), the ripple at rest of the worst sample
-there 2.41 mV against 2.49 mV without it at the same tolerance, the integrator's rate over its design value 0.93 to 0.96 over the
-corners (rrl_loop, schematic) and the noise at ff_hot 21.23 nV/rtHz
-against 21.19.
+there 2.41 mV against 2.49 mV without it at the same tolerance, the
+integrator's rate over its design value 0.93 to 0.96 over the corners
+(rrl_loop, schematic) and the noise at ff_hot 21.23 nV/rtHz against
+21.19.
 
 In the sign-off run of commit 9f81ad6 the model's loop time constant,
 which takes the integrator's rate at fes_rrl's ports over the model

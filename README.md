@@ -280,9 +280,11 @@ each pair's strap and drop lengths.
 
 The crossings of the specification's ranges are not locked corners, so
 `make crossings` runs them outside the sign-off configuration, on the
-schematic (configuration crossings/crossings.toml, 35 runs, one for each
-block bench and crossing). Every run completed and every row met its limit
-in the last run; design notes, section 5, gives each figure's range.
+schematic (configuration crossings/crossings.toml, 45 runs, one for each
+block bench and crossing, the loop's rrl_loop and rrl_stab included).
+Every run completed and every row met its limit in the last run, of
+commit 1cc2d59 on 2026-12-26; design notes, section 5, gives each
+figure's range.
 
 | Crossing      | MOS | Supply | Temperature | rppd and cap_cmim |
 |---------------|-----|--------|-------------|-------------------|
@@ -323,7 +325,7 @@ The other targets are listed in the table below.
 | `make layout`                     | writes build/layout/fes_ota.gds from layout/fes_ota.py               |
 | `make layout-png`                 | redraws doc/fes_ota_layout.png from that GDS                         |
 | `make rules`                      | the own LU.b and wide-metal spacing script on that GDS               |
-| `make crossings`                  | block benches at the range crossings, record in build/crossings/record.md (about 6 minutes) |
+| `make crossings`                  | block benches at the range crossings, record in build/crossings/record.md (about 12 minutes) |
 | `make strobe_reset`               | whole IP at tt, TSTB rising 5 us after a release, record in build/strobe_reset.log |
 | `make flow`                       | fes_ctrl through the OpenROAD flow and its gate-level bench, in build/flow (about 1 minute) |
 | `make flow-window`                | window bench at tt with the routed sequencer on the kit's cell SPICE in place of d_cosim (about 25 minutes) |
