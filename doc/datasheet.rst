@@ -60,7 +60,8 @@ OUTN    output     differential output, negative, 2 pF load
 CLK     input      chopper and sequencer clock, 100 kHz
 PD      input      power-down, active high; its fall starts a window
 TSTB    input      test strobe, rising edge starts a test sequence
-TSEL    input      ATEST select: high for OUTP, low for the bias test current
+TSEL    input      ATEST select: high for OUTP, low for the bias test current. The offset
+                   figures hold with TSEL low.
 ATEST   output     analog test pin, for a 10 pF and 1 Mohm tester load
 BUSY    output     high in power-down, in the wake reset and in a test sequence
 ======  =========  ==========================================================================
@@ -121,47 +122,50 @@ ss_hot at 1.08 V and 85 C, ff_hot at 1.32 V and 85 C) unless a corner is
 named, and mismatch rows take the worst of ten fixed-seed samples at each
 corner. The schematic column shows what the drawn OTA core costs.
 
-============================================  ===================  ================  ==============  ================  =======
-Parameter                                     Limit                Extracted (R1)    Schematic (R2)  Model (R3)        Unit
-============================================  ===================  ================  ==============  ================  =======
-Closed-loop gain at +/-5 mV                   39.2 to 40.4         39.77 to 39.89    not run         39.77 to 39.86    dB
-Model gain less transistors' gain             0.3 max              n/a               n/a             0.0096 to 0.0237  dB
-Gain at full scale, every sample, ss_cold     39.2 to 40.4         39.79 to 39.82    not run         n/a               dB
-Full-scale nonlinearity, tt                   none                 not run           not run         0.0061 (R4)       % of FS
-Input white noise, folded                     40 max (25 stretch)  18.8 to 23.8      not run         18.7 to 23.7      nV/rtHz
-Input noise, 0.1 Hz to 10 Hz, tt              none                 not run           not run         62.7 (R4)         nV rms
-Input noise of Gm4, in the above              none                 n/a               n/a             1.28 to 1.62      nV/rtHz
-Residual input offset, every sample           50 max (10 stretch)  2.73              not run         n/a               uV
-Residual offset, nominal devices              none                 n/a               n/a             -0.78 to -0.32    uV
-Residual offset, CLK duty 50.4 %, tt          50 max               1.54              not run         n/a               uV
-OTA input offset, every sample                2.5 max              0.56              not run         n/a               mV
-Ripple peak at rest, every sample             2 max (pending)      2.76              not run         n/a               mV
-Square-wave ripple at rest, every sample      none                 0.24              not run         1.48              mV
-Ripple before the loop, every sample          none                 n/a               n/a             76.8              mV
-Ripple peak at full scale                     2 max (pending)      44.9 to 47.5      not run         n/a               mV
-Square-wave ripple at full scale              none                 0.28              not run         n/a               mV
-Loop convergence, every sample                1 max                0.18              not run         n/a
-Loop time constant                            1.3 max (budget)     n/a               n/a             0.88 to 1.28      periods
-Integrator rate over 4 Cs/Cint (sch.)         0.7 to 1.3           0.93 to 0.96      n/a             n/a
-Integrator CMFB phase margin (sch.)           45 min               53.2 to 62.5      n/a             n/a               deg
-Gm4 over the input pair's gm                  0.0167 max           0.0137 to 0.0144  not run         n/a
-Swing beyond full scale and ripple            0 min                n/a               n/a             21                mV
-OTA open-loop gain, choppers held             72 min               73.4 to 81.3      not run         n/a               dB
-Wake-up to 1 %, 5 mV input                    50 max               37.6 to 42.6      not run         37.1 to 42.0      us
-Wake-up, longer reset, every sample, ss_cold  50 max               41.0 to 43.0      not run         n/a               us
-Gain read after wake-up                       39.2 to 40.4         39.77 to 39.89    not run         n/a               dB
-Gain read in the second window, tt            39.2 to 40.4         39.87             not run         n/a               dB
-Active power, tt                              60 max               46.0              not run         46.0              uW
-Loop and Gm4 power, tt                        none                 n/a               n/a             3.45              uW
-Input-pair gm over its typical value          0.75 to 1.25         0.87 to 1.16      not run         n/a
-Test-mode gain less normal gain               0.5 max              0.27 to 0.33      not run         n/a               dB
-Phase margin, differential loop               45 min               88.3 to 90.3      not run         n/a               deg
-Phase margin, common-mode loop, ATEST load    45 min               48.4 to 60.5      not run         n/a               deg
-Reference start-up (sch.)                     10 max               0.17 to 2.28      n/a             n/a               us
-CHin on-resistance at 0.54 V (sch.)           2 max                453 to 1524       n/a             n/a               ohm
-Bias test current over I0/4 (sch.)            0.98 to 1.02         0.988 to 1.000    n/a             n/a
-Input resistance, each input, 1/(4 f Cin)     none                 250 (calculated)  n/a             n/a               kohm
-============================================  ===================  ================  ==============  ================  =======
+==============================================  ===================  ================  ==============  ================  =======
+Parameter                                       Limit                Extracted (R1)    Schematic (R2)  Model (R3)        Unit
+==============================================  ===================  ================  ==============  ================  =======
+Closed-loop gain at +/-5 mV                     39.2 to 40.4         39.77 to 39.89    not run         39.77 to 39.86    dB
+Model gain less transistors' gain               0.3 max              n/a               n/a             0.0096 to 0.0237  dB
+Gain at full scale, every sample, ss_cold       39.2 to 40.4         39.79 to 39.82    not run         n/a               dB
+Full-scale nonlinearity, tt                     none                 not run           not run         0.0061 (R4)       % of FS
+Input white noise, folded                       40 max (25 stretch)  18.8 to 23.8      not run         18.7 to 23.7      nV/rtHz
+Input noise, 0.1 Hz to 10 Hz, tt                none                 not run           not run         62.7 (R4)         nV rms
+Input noise of Gm4, in the above                none                 n/a               n/a             1.28 to 1.62      nV/rtHz
+Residual input offset, every sample, TSEL low   50 max (10 stretch)  2.73              not run         n/a               uV
+Residual offset, nominal devices                none                 n/a               n/a             -0.78 to -0.32    uV
+Residual offset, CLK duty 50.4 %, tt, TSEL low  50 max               1.54              not run         n/a               uV
+OTA input offset, every sample                  2.5 max              0.56              not run         n/a               mV
+Ripple peak at rest, every sample               2 max (pending)      2.76              not run         n/a               mV
+Square-wave ripple at rest, every sample        none                 0.24              not run         1.48              mV
+Ripple before the loop, every sample            none                 n/a               n/a             76.8              mV
+Ripple peak at full scale                       2 max (pending)      44.9 to 47.5      not run         n/a               mV
+Square-wave ripple at full scale                none                 0.28              not run         n/a               mV
+Loop convergence, every sample                  1 max                0.18              not run         n/a
+Loop time constant                              1.3 max (budget)     n/a               n/a             0.88 to 1.28      periods
+Integrator rate over 4 Cs/Cint (sch.)           0.7 to 1.3           0.93 to 0.96      n/a             n/a
+Integrator CMFB phase margin (sch.)             45 min               53.2 to 62.5      n/a             n/a               deg
+Gm4 over the input pair's gm                    0.0167 max           0.0137 to 0.0144  not run         n/a
+Swing beyond full scale and ripple              0 min                n/a               n/a             21                mV
+OTA open-loop gain, choppers held               72 min               73.4 to 81.3      not run         n/a               dB
+Wake-up to 1 %, 5 mV input                      50 max               37.6 to 42.6      not run         37.1 to 42.0      us
+Wake-up, longer reset, every sample, ss_cold    50 max               41.0 to 43.0      not run         n/a               us
+Gain read after wake-up                         39.2 to 40.4         39.77 to 39.89    not run         n/a               dB
+Gain read in the second window, tt              39.2 to 40.4         39.87             not run         n/a               dB
+Active power, tt                                60 max               46.0              not run         46.0              uW
+Loop and Gm4 power, tt                          none                 n/a               n/a             3.45              uW
+Input-pair gm over its typical value            0.75 to 1.25         0.87 to 1.16      not run         n/a
+Test-mode gain less normal gain                 0.5 max              0.27 to 0.33      not run         n/a               dB
+Phase margin, differential loop                 45 min               88.3 to 90.3      not run         n/a               deg
+Phase margin, common-mode loop, ATEST load      45 min               48.4 to 60.5      not run         n/a               deg
+Reference start-up (sch.)                       10 max               0.17 to 2.28      n/a             n/a               us
+CHin on-resistance at 0.54 V (sch.)             2 max                453 to 1524       n/a             n/a               ohm
+Bias test current over I0/4 (sch.)              0.98 to 1.02         0.988 to 1.000    n/a             n/a
+Input resistance, each input, 1/(4 f Cin)       none                 250 (calculated)  n/a             n/a               kohm
+==============================================  ===================  ================  ==============  ================  =======
+
+With TSEL high, the ATEST load hangs on OUTP alone, and the residual
+offset misses the stretch target of 10 uV.
 
 The rows marked sch. hold no part of fes_ota, so run R1 simulates their
 schematics. A mismatch sample of R2 draws over the schematic's device

@@ -554,3 +554,8 @@ named; design notes give the scratch runs.
    * - Parked configurations skipped by CI
      - .ci/run and ``make signoff`` run every configuration in signoff/.
      - ``.ci/run``: both configurations run.
+   * - Offset figures silent on TSEL
+     - Datasheet and README give the offset figures with TSEL low, as the
+       offset benches hold it.
+     - offset benches hold TSEL low. None runs with TSEL high, where the
+       offset stretch is missed.

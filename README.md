@@ -82,7 +82,7 @@ can tell which state of the test sequence it reads.
 | CLK   | input     | chopper and sequencer clock, 100 kHz, duty 50 % +/- 0.4 %                |
 | PD    | input     | power-down, high; its fall starts a window                               |
 | TSTB  | input     | test strobe, rising edge, high and low for at least 2 CLK periods        |
-| TSEL  | input     | ATEST select: high for OUTP, low for the bias test current              |
+| TSEL  | input     | ATEST select: high for OUTP, low for the bias test current. The offset figures hold with TSEL low. |
 | ATEST | output    | analog test pin, for a 10 pF and 1 Mohm tester load                     |
 | BUSY  | output    | high while PD is high, in the wake reset and in the test sequence; low in normal mode |
 
@@ -203,8 +203,8 @@ ten fixed-seed samples at each corner.
 | Input white noise (choppers held, folded)   | 40 nV/rtHz (stretch 25) | 23.8 nV/rtHz   | ss_hot             | extracted OTA |
 | Input white noise at the typical corner     | none             | 20.2 nV/rtHz   | tt                 | extracted OTA |
 | Noise efficiency factor, vn sqrt(Itot / (UT 4kT)) | none             | 6.1            | tt                 | extracted OTA |
-| Residual input offset, every sample         | 50 uV (stretch 10) | 2.73 uV        | ss_hot sample 6    | extracted OTA |
-| Residual offset, CLK duty 50.4 %            | 50 uV            | 1.54 uV        | tt sample 10       | extracted OTA |
+| Residual input offset, every sample, TSEL low | 50 uV (stretch 10) | 2.73 uV        | ss_hot sample 6    | extracted OTA |
+| Residual offset, CLK duty 50.4 %, TSEL low  | 50 uV            | 1.54 uV        | tt sample 10       | extracted OTA |
 | OTA input offset, every sample, fes_bias bias | 2.5 mV           | 0.56 mV        | ss_cold sample 4   | extracted OTA |
 | That offset after a held transient, change  | 25 uV            | 0.12 uV        | ss_hot sample 10   | extracted OTA |
 | OTA open-loop gain                          | 72 dB            | 73.4 dB        | ff_hot             | extracted OTA |
@@ -250,23 +250,23 @@ ten fixed-seed samples at each corner.
 | Gate-level failures, codes 5 to 7 and sequences (77 cases) | 0                | 0              | none               | routed        |
 
 Every locked row is met at every corner, on the extracted OTA wherever the
-row holds fes_ota, and both stretch rows are met. The project's rows are
-met too, apart from the ripple rows at rest and at full scale. Their peak
-is a glitch in the first 0.3 us after each chopper edge, of one sign at
-both edges of a period, which a loop that demodulates on the chopper
-phases cannot reach, while the square-wave part that the loop removes
-reads 0.24 mV at rest and 0.28 mV at full scale. Both rows stand on
-signoff/pending with three recorded attempts each (design notes, sections
-9.5 and 9.6). The ripple goal of 1 mV at rest is printed as a stretch row
-and is missed by the same glitch. The held decks ota_offset and stab check
-their operating points against a held transient of 20 ms (design notes,
-section 3.14). The noise efficiency factor takes vn from the noise bench
-and Itot = 38.30 uA from the power bench at tt, with UT and 4kT at 27 C.
-The setup slack is that of the 5 ns bound on PD and TSTB to the
-registers, the tightest path of a 10 us clock. The four planted faults of
-the amplifier (cmfb_gain, cfb_two_units, strobe_level, rrl_phase) and the
-layout fault of the OTA (pair_finger) are caught. signoff/pending lists
-what is still open.
+row holds fes_ota, and both stretch rows are met, the offset stretch with
+TSEL low only. The project's rows are met too, apart from the ripple rows
+at rest and at full scale. Their peak is a glitch in the first 0.3 us
+after each chopper edge, of one sign at both edges of a period, which a
+loop that demodulates on the chopper phases cannot reach, while the
+square-wave part that the loop removes reads 0.24 mV at rest and 0.28 mV
+at full scale. Both rows stand on signoff/pending with three recorded
+attempts each (design notes, sections 9.5 and 9.6). The ripple goal of
+1 mV at rest is printed as a stretch row and is missed by the same glitch.
+The held decks ota_offset and stab check their operating points against a
+held transient of 20 ms (design notes, section 3.14). The noise efficiency
+factor takes vn from the noise bench and Itot = 38.30 uA from the power
+bench at tt, with UT and 4kT at 27 C. The setup slack is that of the 5 ns
+bound on PD and TSTB to the registers, the tightest path of a 10 us clock.
+The four planted faults of the amplifier (cmfb_gain, cfb_two_units,
+strobe_level, rrl_phase) and the layout fault of the OTA (pair_finger) are
+caught. signoff/pending lists what is still open.
 
 ![Layout of fes_ota](doc/fes_ota_layout.png)
 
