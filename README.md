@@ -302,7 +302,10 @@ transient by about a fifth, and the whole-IP transient decks but the power
 deck now run at reltol 1e-3, which saved about 40 % of each run (design
 notes, section 3.13). The run of commit f4b6056, at 1e-4, took 31.5
 minutes and 222 CPU-minutes, and that of commit 91c39c8 before the loop
-26.2 minutes and 182 CPU-minutes.
+26.2 minutes and 182 CPU-minutes. The run of commit 6d45191, whose decks
+differ from those of 9f81ad6 in comments only, took 34.1 minutes and
+228 CPU-minutes on a later machine of the same kind, over the budget, so
+the budget stands on signoff/pending.
 
 ## 5. Use
 
