@@ -555,7 +555,6 @@ named; design notes give the scratch runs.
      - .ci/run and ``make signoff`` run every configuration in signoff/.
      - ``.ci/run``: both configurations run.
    * - Offset figures silent on TSEL
-     - Datasheet and README give the offset figures with TSEL low, as the
-       offset benches hold it.
-     - offset benches hold TSEL low. None runs with TSEL high, where the
-       offset stretch is missed.
+     - The offset rows and both pin tables name TSEL low, and the
+       datasheet says the offset stretch is missed with TSEL high.
+     - None. The offset benches never raise TSEL.
